@@ -1,0 +1,24 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard cells/*.sch)
+CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
+
+.PHONY: all cells clean
+
+all: cells
+
+cells: $(CELL_NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/cells $<
+	@test -s $@
+
+clean:
+	rm -rf build
