@@ -6,9 +6,21 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells clean
+.PHONY: all cells test signoff clean
 
 all: cells
+
+test: all
+	python3 -m pytest -q tests
+	$(MAKE) signoff
+
+# every configuration, whole; an open row is printed, a failed one stops here
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
 cells: $(CELL_NETLISTS)
 
