@@ -6,9 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells test signoff clean
+.PHONY: all cells rtl test signoff clean
 
-all: cells
+all: cells rtl
 
 test: all
 	python3 -m pytest -q tests
@@ -31,6 +31,13 @@ build/cells/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/cells $<
 	@test -s $@
+
+rtl: build/rtl/calibration.vvp
+
+# the FSM as d_cosim loads it through ivlng
+build/rtl/calibration.vvp: rtl/calibration.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
 
 clean:
 	rm -rf build

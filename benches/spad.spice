@@ -1,0 +1,22 @@
+* bench spad model
+* Passive quenching below a latching current of about 100 uA follows "Design and low
+* temperature characterization of low noise single photon detector arrays for rare event
+* search experiments with liquid noble gases", section 3.3. Breakdown is taken as 0 V, so
+* the excess is the cathode-to-anode voltage.
+
+.subckt spad cathode anode trigger
+cj cathode anode 2p
+
+* avalanche branch, 200 ohm with the switch
+s1 cathode branch control 0 latch
+d1 branch series ideal
+r1 series sense 199
+vsense sense anode 0
+
+* the switch holds while 1 kohm times the avalanche current stays above 0.1 V
+bcontrol control 0 v=v(trigger)+1000*i(vsense)
+
+.model latch sw(vt=0.5 vh=0.4 ron=1 roff=1e10)
+* eg and xti are cleared because the steep diode otherwise fails the operating point at -40 C and 85 C
+.model ideal d(is=1e-9 n=0.01 eg=0.01 xti=0)
+.ends
