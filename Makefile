@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+# the shell's PDK may name another kit
+override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -31,6 +32,7 @@ build/cells/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/cells $<
 	@test -s $@
+	@! grep -l 'IS MISSING' $@
 
 rtl: build/rtl/calibration.vvp
 
