@@ -51,6 +51,12 @@ C {lab_pin.sym} 1280 0 0 1 {name=l22 lab=dummy}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdd}
 T {dummy: the comparator input device} 1260 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=M41 l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 1540 0 0 1 {name=l202 lab=dummy}
+C {lab_pin.sym} 1580 30 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 1580 0 0 1 {name=l204 lab=vdd}
+T {dummy: the comparator kick-cancel device} 1520 50 0 0 0.15 0.15 {}
 T {mask switch} 0 170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M7 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=vex}

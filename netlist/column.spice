@@ -23,13 +23,13 @@ aout [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_charge d_comp_cl
 .model to_analog dac_bridge out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2} t_rise=0.1n t_fall=0.1n
 
 * fsm outputs into kit buffers
-xbuf_code0 logic_code0 fsm_code0 vdd_logic vss sg13g2_buf_1
-xbuf_code1 logic_code1 fsm_code1 vdd_logic vss sg13g2_buf_1
-xbuf_code2 logic_code2 fsm_code2 vdd_logic vss sg13g2_buf_1
-xbuf_code3 logic_code3 fsm_code3 vdd_logic vss sg13g2_buf_1
-xbuf_code4 logic_code4 fsm_code4 vdd_logic vss sg13g2_buf_1
-xbuf_code5 logic_code5 fsm_code5 vdd_logic vss sg13g2_buf_1
-xbuf_code6 logic_code6 fsm_code6 vdd_logic vss sg13g2_buf_1
+xbuf_code0 code0 fsm_code0 vdd_logic vss sg13g2_buf_1
+xbuf_code1 code1 fsm_code1 vdd_logic vss sg13g2_buf_1
+xbuf_code2 code2 fsm_code2 vdd_logic vss sg13g2_buf_1
+xbuf_code3 code3 fsm_code3 vdd_logic vss sg13g2_buf_1
+xbuf_code4 code4 fsm_code4 vdd_logic vss sg13g2_buf_1
+xbuf_code5 code5 fsm_code5 vdd_logic vss sg13g2_buf_1
+xbuf_code6 code6 fsm_code6 vdd_logic vss sg13g2_buf_1
 xbuf_charge logic_charge fsm_charge vdd_logic vss sg13g2_buf_1
 xbuf_clock logic_clock fsm_clock vdd_logic vss sg13g2_buf_1
 xbuf_hold0 logic_hold0 fsm_hold0 vdd_logic vss sg13g2_buf_1
@@ -42,13 +42,6 @@ xbuf_hold6 logic_hold6 fsm_hold6 vdd_logic vss sg13g2_buf_1
 xbuf_hold7 logic_hold7 fsm_hold7 vdd_logic vss sg13g2_buf_1
 xbuf_done done fsm_done vdd_logic vss sg13g2_buf_1
 xbuf_saturated saturated fsm_saturated vdd_logic vss sg13g2_buf_1
-xbuf_out0 code0 logic_code0 vdd_logic vss sg13g2_buf_1
-xbuf_out1 code1 logic_code1 vdd_logic vss sg13g2_buf_1
-xbuf_out2 code2 logic_code2 vdd_logic vss sg13g2_buf_1
-xbuf_out3 code3 logic_code3 vdd_logic vss sg13g2_buf_1
-xbuf_out4 code4 logic_code4 vdd_logic vss sg13g2_buf_1
-xbuf_out5 code5 logic_code5 vdd_logic vss sg13g2_buf_1
-xbuf_out6 code6 logic_code6 vdd_logic vss sg13g2_buf_1
 
 * column inputs into kit buffers
 xbuf_clear logic_clear clear vdd_logic vss sg13g2_buf_1
@@ -62,13 +55,13 @@ xbuf_mask6 logic_mask6 mask6 vdd_logic vss sg13g2_buf_1
 xbuf_mask7 logic_mask7 mask7 vdd_logic vss sg13g2_buf_1
 
 * up to 3.3 V
-xup_code0 vdd vdd_logic vss logic_code0 code_hv0 code_hv_b0 level_up
-xup_code1 vdd vdd_logic vss logic_code1 code_hv1 code_hv_b1 level_up
-xup_code2 vdd vdd_logic vss logic_code2 code_hv2 code_hv_b2 level_up
-xup_code3 vdd vdd_logic vss logic_code3 code_hv3 code_hv_b3 level_up
-xup_code4 vdd vdd_logic vss logic_code4 code_hv4 code_hv_b4 level_up
-xup_code5 vdd vdd_logic vss logic_code5 code_hv5 code_hv_b5 level_up
-xup_code6 vdd vdd_logic vss logic_code6 code_hv6 code_hv_b6 level_up
+xup_code0 vdd vdd_logic vss code0 code_hv0 code_hv_b0 level_up
+xup_code1 vdd vdd_logic vss code1 code_hv1 code_hv_b1 level_up
+xup_code2 vdd vdd_logic vss code2 code_hv2 code_hv_b2 level_up
+xup_code3 vdd vdd_logic vss code3 code_hv3 code_hv_b3 level_up
+xup_code4 vdd vdd_logic vss code4 code_hv4 code_hv_b4 level_up
+xup_code5 vdd vdd_logic vss code5 code_hv5 code_hv_b5 level_up
+xup_code6 vdd vdd_logic vss code6 code_hv6 code_hv_b6 level_up
 xup_charge vdd vdd_logic vss logic_charge charge_hv charge_hv_b level_up
 xup_clock vdd vdd_logic vss logic_clock clock_hv clock_hv_b level_up
 xup_clear vdd vdd_logic vss logic_clear clear_hv clear_hv_b level_up

@@ -1,0 +1,43 @@
+comparator offset at the ladder tap, clocked through level_up
+
+vvdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+vvex vex 0 {vex}
+
+* 50 MHz clock, high for reset, falling edge strobes
+vclk clk 0 pulse({vdd_logic} 0 10n 0.2n 0.2n 9.8n 20n)
+rclk clk clk_in 1k
+xclk vdd vdd_logic 0 clk_in clk_n clk_b level_up
+* clk_b stands for the level_up output that releases the replica
+cclk_b clk_b 0 10f
+
+xladder vex 0 tap ladder
+
+* ramp across the tap, 1 mV a strobe
+vramp ramp 0 pwl(0 {0.2*vex-0.016} 0.1u {0.2*vex-0.016} 0.74u {0.2*vex+0.016})
+* replica anode, fed through the Thevenin resistance of the tap so the kickback is alike on both inputs
+rinp ramp inp 32k
+cinp inp 0 2p
+
+x1 vdd 0 inp tap clk_n out comparator
+* level_down input
+cout out 0 2f
+
+.ic v(out)={vdd}
+.options method=gear reltol=1e-4
+.tran 1n 0.76u
+.save v(inp) v(tap) v(clk_n) v(out)
+
+* inp - tap at strobe 21, in periodic steady state, plus 1 mV for every strobe up to the
+* one that flipped out. Half a step is taken off because the flip lands up to one step past the offset.
+.meas tran tmid when v(clk_n)={vdd/2} fall=21
+.meas tran inp_mid find v(inp) when v(clk_n)={vdd/2} fall=21
+.meas tran tap_mid find v(tap) when v(clk_n)={vdd/2} fall=21
+.meas tran tflip when v(out)={vdd/2} rise=1
+.meas tran offset_mv param='1000*(inp_mid-tap_mid)+floor((tflip-tmid)/20n)-0.5'
+
+* out starts high, so the first strobe, 16 mV below the tap, gives the decision delay
+.meas tran delay trig v(clk_n) val={vdd/2} fall=1 targ v(out) val={vdd/2} fall=1
+.meas tran delay_ns param='1e9*delay'
+
+.end
