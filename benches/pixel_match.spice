@@ -1,0 +1,93 @@
+pixel_match testbench: one live pixel against the replica on the dac bias line
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/spad.spice
+
+* typical calibrated code
+* the search ends on the largest code whose replica dead time exceeds 100 ns: 100.28 ns at
+* code 30 and 98.68 ns at code 31 (this testbench, typical, vex 1.0, no mismatch)
+.param code=30
+.param t_release=30n
+.param t_trigger=250n
+
+* supplies
+vdd vdd 0 {vdd}
+vex vex 0 {vex}
+vlogic vdd_logic 0 {vdd_logic}
+
+* dac at the calibrated code
+* the code is held from the operating point, because after a step from code 0 the dac
+* reference nodes settle with a time constant near 140 ns (typical) and would still drift
+* during the ramps
+iiref vdd iref 2.5u
+vc0 c0 0 {vdd*(floor(code) - 2*floor(code/2))}
+vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vc3 c3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vc4 c4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vc5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vc6 c6 0 {vdd*floor(code/64)}
+rc0 c0 code0 2k
+rc1 c1 code1 2k
+rc2 c2 code2 2k
+rc3 c3 code3 2k
+rc4 c4 code4 2k
+rc5 c5 code5 2k
+rc6 c6 code6 2k
+xdac vdd 0 iref code0 code1 code2 code3 code4 code5 code6 bias dac
+
+* bias line wiring
+xwire bias 0 cparasitic C=200f
+
+* live pixel
+xpixel vdd 0 vex anode anode bias vdd 0 0 hit pixel
+xspad vex anode trigger spad
+vtrigger trigger 0 pwl(0 0 {t_trigger} 0 {t_trigger + 0.2n} 1 {t_trigger + 1n} 1 {t_trigger + 1.2n} 0)
+* level_down input
+chit hit 0 2f
+
+* replica
+xreplica vdd 0 vex anode_replica vdd bias vdd hold vdd hit_replica pixel
+xspad_replica vex anode_replica 0 spad
+chit_replica hit_replica 0 2f
+xcomparator vdd 0 anode_replica tap vdd decision comparator
+xladder vex 0 tap ladder
+* level_down input
+cdecision decision 0 5f
+
+* charge pulse, one cycle ending at release
+vcharge charge_source 0 pwl(0 0 {t_release - 20n} 0 {t_release - 19.9n} {vdd_logic}
++ {t_release} {vdd_logic} {t_release + 0.1n} 0)
+xdrive charge charge_source vdd_logic 0 sg13g2_buf_1
+xup vdd vdd_logic 0 charge hold hold_b level_up
+* column wiring on the complementary output
+chold_b hold_b 0 0.1p
+
+* seven more pixels, masked as during calibration
+xmasked1 vdd 0 vex anode1 anode1 bias vdd vdd vdd hit1 pixel
+xmasked2 vdd 0 vex anode2 anode2 bias vdd vdd vdd hit2 pixel
+xmasked3 vdd 0 vex anode3 anode3 bias vdd vdd vdd hit3 pixel
+xmasked4 vdd 0 vex anode4 anode4 bias vdd vdd vdd hit4 pixel
+xmasked5 vdd 0 vex anode5 anode5 bias vdd vdd vdd hit5 pixel
+xmasked6 vdd 0 vex anode6 anode6 bias vdd vdd vdd hit6 pixel
+xmasked7 vdd 0 vex anode7 anode7 bias vdd vdd vdd hit7 pixel
+
+.save v(anode) v(trigger) v(anode_replica) v(hold) v(bias)
+.options method=gear reltol=1e-4
+.tran 0.5n {t_trigger + 130n}
+
+* dead times
+.meas tran pixel_dead_time trig v(trigger) val=0.5 rise=1
++ targ v(anode) val={0.2*vex} fall=1 td={t_trigger}
+.meas tran replica_dead_time trig v(hold) val={vdd/2} fall=1 td={t_release - 10n}
++ targ v(anode_replica) val={0.2*vex} fall=1 td={t_release}
+.meas tran pixel_dead_time_ns param='pixel_dead_time*1e9'
+.meas tran replica_dead_time_ns param='replica_dead_time*1e9'
+.meas tran deviation_pct param='100*(pixel_dead_time - replica_dead_time)/replica_dead_time'
+
+* bias line recovery between the two ramps
+.meas tran bias_at_charge find v(bias) at={t_release - 21n}
+.meas tran bias_at_trigger find v(bias) at={t_trigger - 1n}
+.meas tran bias_shift_mv param='(bias_at_trigger - bias_at_charge)*1e3'
+
+.end
