@@ -1,16 +1,16 @@
-dac testbench: recharge current, supply current and bias settling over a code sequence
+dac testbench: recharge current, bias settling after the search's code steps, supply current
 
 vvdd vdd 0 {vdd}
 iiref vdd iref 2.5u
 
-* code sequence 0 24 63 64 78 79 127, one code every 1.5 us
-vc0 c0 0 pwl(0 0 3.0u 0 3.0002u {vdd} 4.5u {vdd} 4.5002u 0 7.5u 0 7.5002u {vdd})
-vc1 c1 0 pwl(0 0 3.0u 0 3.0002u {vdd} 4.5u {vdd} 4.5002u 0 6.0u 0 6.0002u {vdd})
-vc2 c2 0 pwl(0 0 3.0u 0 3.0002u {vdd} 4.5u {vdd} 4.5002u 0 6.0u 0 6.0002u {vdd})
-vc3 c3 0 pwl(0 0 1.5u 0 1.5002u {vdd} 4.5u {vdd} 4.5002u 0 6.0u 0 6.0002u {vdd})
-vc4 c4 0 pwl(0 0 1.5u 0 1.5002u {vdd} 4.5u {vdd} 4.5002u 0 9.0u 0 9.0002u {vdd})
-vc5 c5 0 pwl(0 0 3.0u 0 3.0002u {vdd} 4.5u {vdd} 4.5002u 0 9.0u 0 9.0002u {vdd})
-vc6 c6 0 pwl(0 0 4.5u 0 4.5002u {vdd})
+* codes 0 64 96 80 63 64 78 79 78 127, one every 1.5 us, 1 ns edges
+vc0 c0 0 pwl(0 0 6u 0 6.001u {vdd} 7.5u {vdd} 7.501u 0 10.5u 0 10.501u {vdd} 12u {vdd} 12.001u 0 13.5u 0 13.501u {vdd})
+vc1 c1 0 pwl(0 0 6u 0 6.001u {vdd} 7.5u {vdd} 7.501u 0 9u 0 9.001u {vdd})
+vc2 c2 0 pwl(0 0 6u 0 6.001u {vdd} 7.5u {vdd} 7.501u 0 9u 0 9.001u {vdd})
+vc3 c3 0 pwl(0 0 6u 0 6.001u {vdd} 7.5u {vdd} 7.501u 0 9u 0 9.001u {vdd})
+vc4 c4 0 pwl(0 0 4.5u 0 4.501u {vdd} 7.5u {vdd} 7.501u 0 13.5u 0 13.501u {vdd})
+vc5 c5 0 pwl(0 0 3u 0 3.001u {vdd} 4.5u {vdd} 4.501u 0 6u 0 6.001u {vdd} 7.5u {vdd} 7.501u 0 13.5u 0 13.501u {vdd})
+vc6 c6 0 pwl(0 0 1.5u 0 1.501u {vdd} 6u {vdd} 6.001u 0 7.5u 0 7.501u {vdd})
 rc0 c0 code0 2k
 rc1 c1 code1 2k
 rc2 c2 code2 2k
@@ -36,53 +36,101 @@ xs9 drain bias 0 0 sg13_hv_nmos w=8u l=2u ng=2
 cwire bias 0 0.2p
 
 .options method=gear reltol=1e-4
-.tran 1n 10.5u
+.tran 1n 15u
 .save v(bias) i(vsink1) i(vvdd)
 
-* sink current at the end of each code
-.meas tran isink0 find i(vsink1) at=1.49u
-.meas tran isink24 find i(vsink1) at=2.99u
-.meas tran isink78 find i(vsink1) at=7.49u
-.meas tran isink127 find i(vsink1) at=10.49u
-.meas tran i_code0_ua param='-1e6*isink0'
-.meas tran i_code24_ua param='-1e6*isink24'
-.meas tran i_code78_ua param='-1e6*isink78'
-.meas tran i_code127_ua param='-1e6*isink127'
-.meas tran step_ua param='(isink0-isink127)*1e6/127'
+* settled sink current at the end of every code
+.meas tran end0 find i(vsink1) at=1.49u
+.meas tran end1 find i(vsink1) at=2.99u
+.meas tran end2 find i(vsink1) at=4.49u
+.meas tran end3 find i(vsink1) at=5.99u
+.meas tran end4 find i(vsink1) at=7.49u
+.meas tran end5 find i(vsink1) at=8.99u
+.meas tran end6 find i(vsink1) at=10.49u
+.meas tran end7 find i(vsink1) at=11.99u
+.meas tran end8 find i(vsink1) at=13.49u
+.meas tran end9 find i(vsink1) at=14.99u
+.meas tran i_code0_ua param='-1e6*end0'
+.meas tran i_code78_ua param='-1e6*end6'
+.meas tran i_code127_ua param='-1e6*end9'
+.meas tran lsb_ua param='(end0-end9)*1e6/127'
+
+* error after each step in lsb at 60, 120 and 180 ns after the code edge, and its largest size in between
+.meas tran at0_64_60 find i(vsink1) at=1.56u
+.meas tran error_0_64_60ns_lsb param='127*(at0_64_60-end1)/(end9-end0)'
+.meas tran at0_64_120 find i(vsink1) at=1.62u
+.meas tran error_0_64_120ns_lsb param='127*(at0_64_120-end1)/(end9-end0)'
+.meas tran at0_64_180 find i(vsink1) at=1.68u
+.meas tran error_0_64_180ns_lsb param='127*(at0_64_180-end1)/(end9-end0)'
+.meas tran high0_64 max i(vsink1) from=1.56u to=1.68u
+.meas tran low0_64 min i(vsink1) from=1.56u to=1.68u
+.meas tran error_0_64_window_lsb param='127*max(abs(high0_64-end1),abs(low0_64-end1))/abs(end9-end0)'
+.meas tran at64_96_60 find i(vsink1) at=3.06u
+.meas tran error_64_96_60ns_lsb param='127*(at64_96_60-end2)/(end9-end0)'
+.meas tran at64_96_120 find i(vsink1) at=3.12u
+.meas tran error_64_96_120ns_lsb param='127*(at64_96_120-end2)/(end9-end0)'
+.meas tran at64_96_180 find i(vsink1) at=3.18u
+.meas tran error_64_96_180ns_lsb param='127*(at64_96_180-end2)/(end9-end0)'
+.meas tran high64_96 max i(vsink1) from=3.06u to=3.18u
+.meas tran low64_96 min i(vsink1) from=3.06u to=3.18u
+.meas tran error_64_96_window_lsb param='127*max(abs(high64_96-end2),abs(low64_96-end2))/abs(end9-end0)'
+.meas tran at96_80_60 find i(vsink1) at=4.56u
+.meas tran error_96_80_60ns_lsb param='127*(at96_80_60-end3)/(end9-end0)'
+.meas tran at96_80_120 find i(vsink1) at=4.62u
+.meas tran error_96_80_120ns_lsb param='127*(at96_80_120-end3)/(end9-end0)'
+.meas tran at96_80_180 find i(vsink1) at=4.68u
+.meas tran error_96_80_180ns_lsb param='127*(at96_80_180-end3)/(end9-end0)'
+.meas tran high96_80 max i(vsink1) from=4.56u to=4.68u
+.meas tran low96_80 min i(vsink1) from=4.56u to=4.68u
+.meas tran error_96_80_window_lsb param='127*max(abs(high96_80-end3),abs(low96_80-end3))/abs(end9-end0)'
+.meas tran at63_64_60 find i(vsink1) at=7.56u
+.meas tran error_63_64_60ns_lsb param='127*(at63_64_60-end5)/(end9-end0)'
+.meas tran at63_64_120 find i(vsink1) at=7.62u
+.meas tran error_63_64_120ns_lsb param='127*(at63_64_120-end5)/(end9-end0)'
+.meas tran at63_64_180 find i(vsink1) at=7.68u
+.meas tran error_63_64_180ns_lsb param='127*(at63_64_180-end5)/(end9-end0)'
+.meas tran high63_64 max i(vsink1) from=7.56u to=7.68u
+.meas tran low63_64 min i(vsink1) from=7.56u to=7.68u
+.meas tran error_63_64_window_lsb param='127*max(abs(high63_64-end5),abs(low63_64-end5))/abs(end9-end0)'
+.meas tran at78_79_60 find i(vsink1) at=10.56u
+.meas tran error_78_79_60ns_lsb param='127*(at78_79_60-end7)/(end9-end0)'
+.meas tran at78_79_120 find i(vsink1) at=10.62u
+.meas tran error_78_79_120ns_lsb param='127*(at78_79_120-end7)/(end9-end0)'
+.meas tran at78_79_180 find i(vsink1) at=10.68u
+.meas tran error_78_79_180ns_lsb param='127*(at78_79_180-end7)/(end9-end0)'
+.meas tran high78_79 max i(vsink1) from=10.56u to=10.68u
+.meas tran low78_79 min i(vsink1) from=10.56u to=10.68u
+.meas tran error_78_79_window_lsb param='127*max(abs(high78_79-end7),abs(low78_79-end7))/abs(end9-end0)'
+.meas tran at79_78_60 find i(vsink1) at=12.06u
+.meas tran error_79_78_60ns_lsb param='127*(at79_78_60-end8)/(end9-end0)'
+.meas tran at79_78_120 find i(vsink1) at=12.12u
+.meas tran error_79_78_120ns_lsb param='127*(at79_78_120-end8)/(end9-end0)'
+.meas tran at79_78_180 find i(vsink1) at=12.18u
+.meas tran error_79_78_180ns_lsb param='127*(at79_78_180-end8)/(end9-end0)'
+.meas tran high79_78 max i(vsink1) from=12.06u to=12.18u
+.meas tran low79_78 min i(vsink1) from=12.06u to=12.18u
+.meas tran error_79_78_window_lsb param='127*max(abs(high79_78-end8),abs(low79_78-end8))/abs(end9-end0)'
 
 * supply current, iref included
-.meas tran idd0 avg i(vvdd) from=1.3u to=1.49u
-.meas tran idd78 avg i(vvdd) from=7.3u to=7.49u
-.meas tran idd127 avg i(vvdd) from=10.3u to=10.49u
+.meas tran idd0 avg i(vvdd) from=1.29u to=1.49u
+.meas tran idd6 avg i(vvdd) from=10.29u to=10.49u
+.meas tran idd9 avg i(vvdd) from=14.79u to=14.99u
 .meas tran idd_code0_ua param='-1e6*idd0'
-.meas tran idd_code78_ua param='-1e6*idd78'
-.meas tran idd_code127_ua param='-1e6*idd127'
+.meas tran idd_code78_ua param='-1e6*idd6'
+.meas tran idd_code127_ua param='-1e6*idd9'
 
-* time constant of a large step and settling to 1% of a small one. The band depends on measured levels, which a .meas level
-* cannot take, so it is found here, and quit stops batch mode from running the deck twice.
+* time constant of the 0 to 64 step. Its levels are measured, which a .meas level cannot take, so it is
+* found here, and quit stops batch mode from running the deck twice.
 .control
 run
-meas tran vb24 find v(bias) at=2.999u
-meas tran vb63 find v(bias) at=4.499u
-meas tran vb64 find v(bias) at=5.999u
-meas tran vb78 find v(bias) at=7.499u
-meas tran vb79 find v(bias) at=8.999u
-let err64 = abs(v(bias) - vb64)
-let band64 = 0.01 * abs(vb64 - vb63)
-meas tran t64 when err64=$&band64 cross=last from=4.5u to=5.999u
-let settle_63_64_ns = (t64 - 4.5u) * 1e9
-let err79 = abs(v(bias) - vb79)
-let band79 = 0.01 * abs(vb79 - vb78)
-meas tran t79 when err79=$&band79 cross=last from=7.5u to=8.999u
-let settle_78_79_ns = (t79 - 7.5u) * 1e9
-let lo24 = vb24 + 0.1 * (vb63 - vb24)
-let hi24 = vb24 + 0.9 * (vb63 - vb24)
-meas tran t10 when v(bias)=$&lo24 cross=1 from=3.0u to=4.499u
-meas tran t90 when v(bias)=$&hi24 cross=1 from=3.0u to=4.499u
-let tau_24_63_ns = (t90 - t10) * 1e9 / 2.197
-echo "tau_24_63_ns = $&tau_24_63_ns"
-echo "settle_63_64_ns = $&settle_63_64_ns"
-echo "settle_78_79_ns = $&settle_78_79_ns"
+meas tran bias0 find v(bias) at=1.49u
+meas tran bias64 find v(bias) at=2.99u
+let low = bias0 + 0.1 * (bias64 - bias0)
+let high = bias0 + 0.9 * (bias64 - bias0)
+meas tran t10 when v(bias)=$&low cross=1 from=1.5u to=2.99u
+meas tran t90 when v(bias)=$&high cross=1 from=1.5u to=2.99u
+let tau_0_64_ns = (t90 - t10) * 1e9 / 2.197
+echo "tau_0_64_ns = $&tau_0_64_ns"
 quit
 .endc
 

@@ -16,9 +16,6 @@ vex vex 0 {vex}
 vlogic vdd_logic 0 {vdd_logic}
 
 * dac at the calibrated code
-* the code is held from the operating point, because after a step from code 0 the dac
-* reference nodes settle with a time constant near 140 ns (typical) and would still drift
-* during the ramps
 iiref vdd iref 2.5u
 vc0 c0 0 {vdd*(floor(code) - 2*floor(code/2))}
 vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}

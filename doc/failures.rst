@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each entry is a failure met while the column was designed, with its cause and the fix.
+Figures come from schematic runs at the typical corner unless an entry says otherwise.
+
+Mask switch injection
+---------------------
+
+A plain transmission gate from vex to the anode could not hold the anode within 0.2% of vex
+while carrying the sink current and also inject less than 0.2% of vex at release. At vex 2.0 V
+the release lifted the replica anode by about 38 mV (+2.2% start error). Shrinking the devices
+does not help, because the product of channel charge and switch resistance is set by the
+channel length, which put both the drop and the injection near 14 mV. Two compensation
+devices (source and drain on the anode, gates on hold and its local inverse) now take back
+the channel charge, and the start error is within 0.1% at typical (pixel testbench).
+
+Dead time longer than planned
+-----------------------------
+
+At the plan's currents (17 uA at vex 1.0 V, 35 uA at vex 2.0 V) the pixel's dead time is
+108 to 111 ns (pixel testbench), because the anode carries more capacitance than planned (the
+mask switch and its compensation devices) and at vex 1.0 V the sink leaves saturation near
+0.2 V. The calibration absorbs it by choosing a higher code (30 rather than 24 at vex 1.0 V,
+pixel_match testbench).
+
+Bench SPAD held on by a long trigger
+------------------------------------
+
+With a trigger longer than the avalanche, the SPAD model's switch stayed closed past the
+latching current and the anode peaked only 8 mV below vex. Triggers are now 1 ns long (0.2 ns
+edges), and the anode peaks about 22 mV below vex.
+
+Comparator kickback
+-------------------
+
+The first comparator kicked about 30 mV onto its inputs in the reset phase, and a bare SR
+latch behind the StrongARM loaded it according to its own state, so decisions chattered over
+about 9 mV. Kick-cancel devices on both inputs (gate on the input, source and drain on clk_n)
+bring the kick down to about 0.7 mV, and buffers between the StrongARM and a NAND SR latch
+remove the chatter. The replica anode carries the cancel device too, so every pixel carries
+a second dummy of the same size.
+
+DAC settling tail
+-----------------
+
+With series switches in the legs, the unit devices' gate charge changes whenever a leg
+switches, and the reference gate line recovers with a time constant near 150 ns. A code step
+took about 0.5 us to settle to 1% (dac testbench, 63 to 64 and 78 to 79), against the 60 ns
+that the search allows before each charge pulse. The error 60 ns after the edge was 8.9 LSB for
+the search's first step (0 to 64) and 6.2 LSB for 64 to 96.
+
+The legs now steer their current between the summing node and a dump diode equal to the
+summing diode, so every unit conducts at every code and no gate charge moves. Steering alone
+still left 0.58 LSB at 60 ns for 64 to 96, because the nodes above the cascodes follow the
+summing and dump voltages and couple through the cascodes' gate-drain capacitance into their
+gate line, which was stacked on the reference diode. The cascode gate line now has a branch
+of its own. Every step of the search settles within 0.064 LSB 60 ns after the code edge at
+all three corners (dac testbench, fast_hot is the worst), at a cost of about 34 uW at code 78.
+
+Column run time
+---------------
+
+The first column run at vex 1.0 V loaded about 930 PSP transistors at about 11 ms a matrix
+load and took longer than 15 CPU-minutes. Going from reltol 1e-4 to 1e-3 (with gear
+integration) halved the iterations, and the code outputs now come from the buffers that
+drive the level shifters rather than from buffers of their own.
