@@ -71,13 +71,22 @@ module calibration (
     end
 
   // comparator clock gate
+  logic clk_gated;
+
+`ifdef SYNTHESIS
+  // the kit's integrated gate carries its own enable checks, which a latch and a separate gate would lose in the timer
+  sg13g2_lgcp_1 gate (.CLK(clk), .GATE(enable), .GCLK(clk_gated));
+`else
   logic enable_latched;
 
   always_latch
-    if (!reset_n) enable_latched = 1'b0;
-    else if (!clk) enable_latched = enable;
+    if (!clk) enable_latched = enable;
 
-  assign comp_clk_n = ~(clk & enable_latched);
+  assign clk_gated = clk & enable_latched;
+`endif
+
+  // reset_n stops the strobe at once, even with clk high
+  assign comp_clk_n = ~(clk_gated & reset_n);
 
   assign hold = mask | {8{busy}};
 
