@@ -47,7 +47,6 @@ module calibration (
     end else if (busy) begin
       if (!searching) begin
         searching <= 1'b1;
-        enable    <= 1'b1;
         code[6]   <= 1'b1;
       end else begin
         // charge rises on the edge that starts phase 3 and falls on the one that starts phase 4.
@@ -55,10 +54,12 @@ module calibration (
         phase  <= (phase == 4'd9) ? 4'd0 : phase + 4'd1;
         charge <= (phase == 4'd2);
 
+        // one strobe a bit: idle strobes would kick the replica anode during its ramp, which no pixel sees
+        enable <= (phase == 4'd7);
+
         if (phase == 4'd9) begin
           code[bit_index] <= comp;
           if (bit_index == 3'd0) begin
-            enable    <= 1'b0;
             busy      <= 1'b0;
             done      <= 1'b1;
             saturated <= (result == 7'd0) || (result == 7'd127);
