@@ -110,15 +110,12 @@ ccode6 code6 0 5f
 + v(trig0) v(trig1) v(trig2) v(trig3) v(trig4) v(trig5) v(trig6) v(trig7)
 + v(anode0) v(anode1) v(anode2) v(anode3) v(anode4) v(anode5) v(anode6) v(anode7) v(anode_replica)
 + v(xcolumn.charge_hv) v(xcolumn.clock_hv) i(vdd) i(vlogic) i(vex)
-.tran 0.1n {tstop} 0 1n
+.tran 0.1n {tstop} 0 5n
 
 * calibration
 .meas tran reset_release when v(rst_n)={vdd_logic/2} rise=1
 .meas tran done_rise when v(done)={vdd_logic/2} rise=1
 .meas tran calibration_ns param='(done_rise-reset_release)*1e9'
-.meas tran code_level find par('(64*v(code6)+32*v(code5)+16*v(code4)+8*v(code3)+4*v(code2)+2*v(code1)+v(code0))/vdd_logic') at=1.7u
-.meas tran code param='floor(code_level+0.5)'
-.meas tran saturated_level find v(saturated) at=1.7u
 
 * idle power, every pixel masked, comparator clock stopped
 .meas tran vdd_current avg i(vdd) from=1.62u to=1.74u
@@ -135,8 +132,24 @@ wrdata column_waves.txt v(trig0) v(trig1) v(trig2) v(trig3) v(trig4) v(trig5) v(
 + v(anode0) v(anode1) v(anode2) v(anode3) v(anode4) v(anode5) v(anode6) v(anode7) v(anode_replica)
 + v(xcolumn.charge_hv) v(xcolumn.clock_hv)
 
-* hits read 5 ns before each frame ends, ahead of its clear
 let threshold = 0.6
+
+* calibrated code and saturation, read after done
+let code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6
+  meas tran level find v(code$bit) at=1.7u
+  if level > threshold
+    let code = code + weight
+  end
+  let weight = 2 * weight
+end
+echo code = $&code
+meas tran level find v(saturated) at=1.7u
+let saturated = level > threshold
+echo saturated = $&saturated
+
+* hits read 5 ns before each frame ends, ahead of its clear
 let unmask_hits = 0
 foreach frame_end 1.895u 2.045u
   foreach pixel 0 1 2 3 4 5 6

@@ -50,13 +50,14 @@ def sample(points, moments):
 @pytest.mark.parametrize("skews", [(0.3, -0.2), (-0.2, 0.3)])
 def test_worst_skew_in_both_orders(skews):
     release, strobe = [(0.0, 3.3)], [(0.0, 3.3)]
-    for moment, skew in zip((100.0, 200.0), skews):
+    for moment, skew in zip((100.0, 300.0), skews):
         release += [(moment - 0.05, 3.3), (moment + 0.05, 0.0), (moment + 50, 0.0), (moment + 51, 3.3)]
-        strobe += [(moment + skew - 0.05, 3.3), (moment + skew + 0.05, 0.0), (moment + 10, 0.0), (moment + 11, 3.3)]
-    release.append((300.0, 3.3))
-    strobe.append((300.0, 3.3))
+        strobe += [(moment + 100 + skew - 0.05, 3.3), (moment + 100 + skew + 0.05, 0.0), (moment + 110, 0.0),
+                   (moment + 111, 3.3)]
+    release.append((500.0, 3.3))
+    strobe.append((500.0, 3.3))
     time = sorted({t for t, _ in release + strobe})
-    found = column_post.release_skews(time, sample(release, time), sample(strobe, time), 1.65)
+    found = column_post.release_skews(time, sample(release, time), sample(strobe, time), 1.65, 100.0)
     assert found == pytest.approx(list(skews), abs=1e-9)
     assert max(found, key=abs) == pytest.approx(0.3, abs=1e-9)
 
@@ -64,7 +65,13 @@ def test_worst_skew_in_both_orders(skews):
 def test_release_that_only_rises_fails():
     time = [0.0, 1.0, 2.0, 3.0]
     with pytest.raises(WaveformError, match="never released"):
-        column_post.release_skews(time, [0.0, 0.0, 3.3, 3.3], [3.3, 0.0, 0.0, 0.0], 1.65)
+        column_post.release_skews(time, [0.0, 0.0, 3.3, 3.3], [3.3, 0.0, 0.0, 0.0], 1.65, 1.0)
+
+
+def test_strobe_before_release_only_fails():
+    time = [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(WaveformError, match="no strobe after"):
+        column_post.release_skews(time, [3.3, 3.3, 0.0, 0.0], [3.3, 0.0, 0.0, 0.0], 1.65, 1.0)
 
 
 def test_start_level_before_release():

@@ -1,8 +1,9 @@
 """Figures of a column run from the waveforms that its deck writes.
 
 Prints the lone-pixel dead times (the main figure), the burst and staggered
-frames' dead times, the skew between each replica release and its strobe,
-and the replica's start level just before each release.
+frames' dead times, the skew between each replica release and its strobe
+(the strobe comes a nominal five clock cycles later, on the same kind of
+edge), and the replica's start level just before each release.
 """
 
 import argparse
@@ -41,15 +42,19 @@ def window_dead_times(columns, vex, window):
     return found
 
 
-def release_skews(time, release, strobe, level):
-    """Strobe minus release, for each release at the strobe edge nearest to it."""
+def release_skews(time, release, strobe, level, interval):
+    """Strobe minus release minus the nominal interval, for each release and the first strobe after it."""
     releases = crossings(time, release, level, rising=False)
     strobes = crossings(time, strobe, level, rising=False)
     if not releases:
         raise WaveformError("the replica is never released")
-    if not strobes:
-        raise WaveformError("the comparator is never strobed")
-    return [min((edge - moment for edge in strobes), key=abs) for moment in releases]
+    skews = []
+    for moment in releases:
+        edge = next((edge for edge in strobes if edge > moment), None)
+        if edge is None:
+            raise WaveformError(f"no strobe after the release at {moment * 1e9:.2f} ns")
+        skews.append(edge - moment - interval)
+    return skews
 
 
 def start_levels(time, release, anode, level, before):
@@ -70,6 +75,8 @@ def main(argv=None):
     parser.add_argument("--waves", help="wrdata file (default: column_waves.txt in $SIGNOFF_DIR)")
     parser.add_argument("--vex", type=float, help="excess bias (default: $SIGNOFF_VEX)")
     parser.add_argument("--vdd", type=float, help="3.3 V supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--strobe-delay", type=float, default=100e-9,
+                        help="nominal time from release to strobe, five clock cycles")
     parser.add_argument("--lone", type=parse_window, required=True)
     parser.add_argument("--burst", type=parse_window)
     parser.add_argument("--staggered", type=parse_window)
@@ -103,7 +110,8 @@ def main(argv=None):
             figures[f"{label}_worst_ns"] = worst * 1e9
 
         release = columns["v(xcolumn.charge_hv)"]
-        skews = release_skews(time, release, columns["v(xcolumn.clock_hv)"], vdd / 2)
+        skews = release_skews(time, release, columns["v(xcolumn.clock_hv)"], vdd / 2,
+                              arguments.strobe_delay)
         figures["release_skew_ns"] = max(skews, key=abs) * 1e9
         levels = start_levels(time, release, columns["v(anode_replica)"], vdd / 2, 1e-9)
         errors = [100 * (level - vex) / vex for level in levels]

@@ -4,7 +4,7 @@ Lone frame: pixel k fires at 20 + 150 k ns and its anode falls through
 0.2 V (vex 1.0 V) exactly 100 + k ns after the trigger's mid-point, but
 pixel 0 at 99 ns.  Burst frame: all seven fire at 1100 ns with 95 + k ns,
 but pixel 6 at 92 ns.  Two releases at 300 and
-700 ns, strobed 0.3 ns late and 0.2 ns early, with the replica 2 mV and
+700 ns, strobed 100.3 ns and 99.8 ns after them, with the replica 2 mV and
 10 mV below vex 1 ns before them.
 """
 
@@ -50,8 +50,8 @@ def main():
     replica = [(0.0, 0.0)]
     for moment, skew, drop in [(300.0, 0.3, 0.002), (700.0, -0.2, 0.010)]:
         release += [(moment - 20.0, 0.0), (moment - 19.9, VDD), (moment - 0.05, VDD), (moment + 0.05, 0.0)]
-        clock += [(moment + skew - 0.05, VDD), (moment + skew + 0.05, 0.0), (moment + skew + 9.9, 0.0),
-                  (moment + skew + 10.0, VDD)]
+        strobe = moment + 100.0 + skew
+        clock += [(strobe - 0.05, VDD), (strobe + 0.05, 0.0), (strobe + 9.9, 0.0), (strobe + 10.0, VDD)]
         replica += [(moment - 19.0, VEX - drop), (moment - 0.5, VEX - drop), (moment + 80.0, 0.0)]
     waves["v(anode_replica)"] = replica + [(1400.0, 0.0)]
     waves["v(xcolumn.charge_hv)"] = release + [(1400.0, 0.0)]
