@@ -104,7 +104,7 @@ ccode4 code4 0 5f
 ccode5 code5 0 5f
 ccode6 code6 0 5f
 
-.options method=gear acct
+.options method=gear
 .save v(rst_n) v(done) v(saturated) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(hit0) v(hit1) v(hit2) v(hit3) v(hit4) v(hit5) v(hit6) v(hit7)
 + v(trig0) v(trig1) v(trig2) v(trig3) v(trig4) v(trig5) v(trig6) v(trig7)
@@ -180,5 +180,8 @@ if $&excess < 1.5
   echo hits_latched = $&hits_latched
   echo masked_hits = $&masked_hits
 end
+
+* batch mode would run the .tran line a second time
+quit
 .endc
 .end

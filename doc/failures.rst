@@ -61,7 +61,18 @@ all three corners (dac testbench, fast_hot is the worst), at a cost of about 34 
 Column run time
 ---------------
 
-The first column run at vex 1.0 V loaded about 930 PSP transistors at about 11 ms a matrix
-load and took longer than 15 CPU-minutes. Going from reltol 1e-4 to 1e-3 (with gear
-integration) halved the iterations, and the code outputs now come from the buffers that
-drive the level shifters rather than from buffers of their own.
+The first column runs at vex 1.0 V took 18 to 20 CPU-minutes against the plan's 5. About 930
+PSP transistors cost about 15 ms a matrix load, and three things multiplied the loads. In batch
+mode ngspice ran the .tran line again after the control block had run it, so every run was
+simulated twice (a quit now ends the control block). The comparator, clocked on every
+cycle of the search, regenerated about 70 times with some 80 time points each, and every idle
+strobe also kicked the replica anode during its ramp, which no pixel sees. The FSM now opens
+the comparator clock gate for the decision cycle alone, one strobe a bit. Reltol went from
+1e-4 to 1e-3 with gear integration, and the step limit from 1 ns to 5 ns.
+
+Wherever XSPICE devices are present, ngspice cuts trtol from 7 to 1. Restoring 7 (xtrtol)
+saved about a third of the time, but at vex 2.0 V, slow_cold and fast_hot, all seven unmasked
+pixels then latched a false hit in one 0.7 ns step while their anodes fell slowly through the
+sense threshold: the truncation error control accepted a step in which every hit latch had
+settled into the wrong state, although no input of the latch had moved. trtol stays at the
+value that ngspice chooses.
