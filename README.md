@@ -34,7 +34,52 @@ the gate stays closed once the search is done.
 Each figure below comes from the named testbench and corner and says what it was simulated from.
 Nothing has been drawn or extracted yet: every figure is from the schematic.
 
-RESULTS_TABLE
+The main figure is met at every corner on the schematic. The table gives each row of the
+specification with its figure at typical, slow_cold and fast_hot. Column figures come from
+`signoff sim signoff/column.toml column --corner CORNER --at vex=V --samples 0` (schematic,
+FSM through d_cosim), matching figures from the named testbench with 40 fixed-seed mismatch
+samples at typical (schematic), and logic figures from the logic scripts.
+
+| Row | Limit | vex | typical | slow_cold | fast_hot | Testbench |
+| --- | --- | --- | --- | --- | --- | --- |
+| Mean pixel dead time after calibration | 95 to 105 ns | 1.0 V | 100.05 ns | 102.06 ns | 100.04 ns | column |
+| | | 2.0 V | 103.22 ns | 103.05 ns | 102.93 ns | column |
+| Calibrated code | | 1.0 V | 30 | 29 | 30 | column |
+| | | 2.0 V | 88 | 88 | 88 | column |
+| Calibration time after reset release | 3000 ns (stretch 2000) | both | 1459.1 ns | 1459.2 ns | 1459.1 ns | column |
+| Latched hits from 20 avalanches | exactly 20 | 1.0 V | 20 | 20 | 20 | column |
+| Hits from the masked pixel | 0 | 1.0 V | 0 | 0 | 0 | column |
+| Static power, all eight pixels masked | 400 uW (typical) | 1.0 V | 183 uW | | | column |
+| | | 2.0 V | 244 uW | | | column |
+| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.31% | | | pixel_match |
+| Comparator offset sigma at the tap | 10 mV | 1.0 V | 5.03 mV | | | comparator_offset |
+| | | 2.0 V | 4.33 mV | | | comparator_offset |
+| Model against transistors | 3% | both | not built | | | model |
+| FSM testbench failures | 0 | | 0 | | | logic_bench |
+| Outputs unknown after reset | 0 | | 0 | | | logic_reset |
+| Setup slack, slow library, 5% derate | 0 ns or more | | 8.643 ns | | | logic_flow |
+| Hold slack, fast library, 5% derate | 0 ns or more | | 0.110 ns | | | logic_flow |
+| Routing and antenna violations | 0 | | 0 | | | logic_flow |
+
+The project's own rows, from the design review:
+
+| Row | Limit | vex | typical | slow_cold | fast_hot | Testbench |
+| --- | --- | --- | --- | --- | --- | --- |
+| Burst frame, all seven live pixels within 1 ns, mean dead time | 95 to 105 ns | 1.0 V | 99.45 ns | 101.06 ns | 99.45 ns | column |
+| Staggered frame, six pixels 15 ns apart, mean dead time | 95 to 105 ns | 1.0 V | 100.17 ns | 101.86 ns | 100.14 ns | column |
+| Release-to-strobe skew, less five cycles | ±0.5 ns | 1.0 V | 0.38 ns | 0.39 ns | 0.37 ns | column |
+| | | 2.0 V | 0.30 ns | 0.13 ns | 0.23 ns | column |
+| Hits from seven pixels unmasked mid-frame | 0 | both | 0 | 0 | 0 | column |
+| Sense inverter trip | 0.3 to 0.8 V | 1.0 V | 0.568 V | 0.680 V | 0.454 V | pixel |
+| Replica hold error against vex, sink current flowing | ±0.2% | 1.0 V | -0.13% | -0.14% | -0.12% | pixel |
+| | | 2.0 V | -0.14% | -0.18% | -0.12% | pixel |
+
+The replica anode 1 ns before release, printed by the column testbench, is 0.22% below vex at
+1.0 V and 0.16% below at 2.0 V (typical). The pixel testbench's hit, clear, mask and unmask
+checks pass at every corner and both excess levels. The DAC legs are drawn as one device each,
+with m equal to the unit count, so they share one mismatch draw. The schematic therefore shows
+no DNL, and the matching rows see the DAC only through its common bias line, which pixel and
+replica share.
 
 ## Ports
 
@@ -88,4 +133,17 @@ Run the tests (pytest, then `signoff run` on every configuration in signoff/):
 
 ## Run time
 
-RUNTIME_TABLE
+CPU time of one column run (one thread, read from the runs above with /usr/bin/time):
+
+| Corner | vex 1.0 V (3.5 us) | vex 2.0 V (3.1 us) |
+| --- | --- | --- |
+| typical | 10.7 min | 9.6 min |
+| slow_cold | 17.9 min | 16.1 min |
+| fast_hot | 10.7 min | 9.4 min |
+
+Every column run is over the plan's budget of 5 CPU-minutes at vex 1.0 V (doc/failures.rst
+gives the cause). The six column runs take about 74 CPU-minutes. The other testbenches add
+about 27 CPU-minutes for the comparator offset (80 samples), 15 for pixel_match (40 samples),
+3 for the pixel testbench, 2.5 for the flow and 2 for the planted faults, so the whole of
+`signoff run` takes about 125 CPU-minutes, within the 150 budgeted, or about an hour on 2
+cores.
