@@ -22,8 +22,9 @@ result where it has run. Results are from schematic runs.
      - breaks static_power
      - DAC core at half scale into a 1:2 PMOS mirror and a master diode. The legs now steer
        their current rather than switch it (see DR9), which costs about 34 uW at code 78.
-     - static_power row of the column testbench; vdd current at codes 0, 78 and 127 from
-       the dac testbench (39.5, 64.0 and 79.3 uA at typical)
+     - static_power row of the column testbench (183 uW at vex 1.0 V and 244 uW at
+       2.0 V, typical); vdd current at codes 0, 78 and 127 from the dac testbench (39.5,
+       64.0 and 79.3 uA at typical)
    * - DR2
      - Vex 1.0 V. The sink leaves deep triode at the avalanche and pushes its channel
        charge and Cgd vex into the shared bias line, which every sink draws again. A lone
@@ -33,8 +34,8 @@ result where it has run. Results are from schematic runs.
        charged by a one-cycle pulse ending at release; busy masks every pixel during the
        search; the burst figure is printed.
      - pixel testbench (kick 6.9 fC at vex 1.0 V, 11.3 fC at 2.0 V); column testbench,
-       burst frame with all seven live pixels within 1 ns; pixel_match without mismatch
-       (-1.31%)
+       burst frame with all seven live pixels within 1 ns (99.45 ns against 100.05 ns for
+       lone pixels, typical); pixel_match without mismatch (-1.31%)
    * - DR3
      - Slow_cold, vex 2.0 V. Release by a falling charge and strobe by a rising clock make
        two level shifters switch in opposite directions, and the slow edge trails by 1 to
@@ -43,8 +44,9 @@ result where it has run. Results are from schematic runs.
      - Release (hold falling) and strobe (clk_n falling) leave the FSM on the same clock
        edge and pass through identical level_up cells as the same transition; the
        switch's PMOS gate comes from a local inverter.
-     - column testbench prints the release-to-strobe skew (limit 0.5 ns); level_up
-       mismatch spread at the hardest crossing gives about 38 ps between two cells
+     - release_skew row of the column testbench: 0.13 to 0.39 ns at the three corners
+       and both excess levels, against 0.5 ns; level_up mismatch spread at the hardest
+       crossing gives about 38 ps between two cells
    * - DR4
      - ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V. The level shifter's input NMOS has about
        0.2 V of overdrive while its keeper is strongest, so a shifter sized for slow_cold
@@ -73,15 +75,18 @@ result where it has run. Results are from schematic runs.
        lifted, so a false hit is latched.
      - minor now, serious for hot-pixel masking
      - mask, clear and busy act only through the hit flip-flop's asynchronous clear.
-     - pixel testbench (hit after unmask 0); column testbench unmasks seven pixels
-       mid-frame and counts their hits in that frame and the next
+     - pixel testbench (hit after unmask 0 at every corner); unmask_hits row of the column
+       testbench, which unmasks seven pixels mid-frame and counts their hits in that frame
+       and the next (0 at every corner and both excess levels)
    * - DR8
      - Typical, vex 2.0 V, replica held within 0.5% of vex: the calibrated dead time is
        1.5% long.
      - minor
      - Hold the replica within 0.2% of vex; start level in the signed budget.
-     - pixel testbench (hold error -0.13% and -0.14%); column testbench prints the
-       replica anode 1 ns before each release
+     - replica_hold row of the pixel testbench (-0.12% to -0.18% at the three corners);
+       the column testbench prints the replica anode 1 ns before each release (-0.22% at
+       vex 1.0 V and -0.16% at 2.0 V, typical), where the comparator input and the
+       calibrated current load it a little more
    * - DR9
      - The DAC's series switches move unit gate charge at every code step, and the
        reference line recovers with a time constant near 150 ns, so the search decides on
@@ -96,9 +101,12 @@ result where it has run. Results are from schematic runs.
        shared bias line, so a burst can shorten the dead time by several percent, while
        the dead_time row measures lone pixels only.
      - can break the main figure in bursts
-     - Open: the burst and staggered frames' mean dead times are held to 95 to 105 ns as
-       rows of the project's own configuration.
-     - column testbench, burst and staggered frames
+     - The kick is smaller than estimated (6.9 fC a hit at vex 1.0 V), and the master
+       diode holds the line, so no change was needed. The burst and staggered frames' mean
+       dead times are held to 95 to 105 ns as rows of the project's own configuration.
+     - burst_dead_time and staggered_dead_time rows of the column testbench: 99.45 and
+       100.17 ns at typical, 101.06 and 101.86 ns at slow_cold, 99.45 and 100.14 ns at
+       fast_hot
    * - R2
      - Typical, vex 2.0 V, no hits, several pixels masked. In the plan a masked pixel's
        sink draws its current from vex through the mask switch, 73 uW each, so three
@@ -106,4 +114,5 @@ result where it has run. Results are from schematic runs.
      - breaks static_power for most mask settings
      - mask alone switches the pixel's sink gate from the bias line to ground (busy and
        charge leave it on); the replica has the same switch, always on.
-     - column testbench measures idle power with all eight pixels masked
+     - static_power row, measured with all eight pixels masked and the comparator clock
+       stopped: 183 uW (vex 1.0 V) and 244 uW (vex 2.0 V) at typical
