@@ -35,7 +35,7 @@ result where it has run. Results are from schematic runs.
        search; the burst figure is printed.
      - pixel testbench (kick 6.9 fC at vex 1.0 V, 11.3 fC at 2.0 V); column testbench,
        burst frame with all seven live pixels within 1 ns (99.45 ns against 100.05 ns for
-       lone pixels, typical); pixel_match without mismatch (-1.31%)
+       lone pixels, typical); pixel_match without mismatch (pixel 0.05% above the replica)
    * - DR3
      - Slow_cold, vex 2.0 V. Release by a falling charge and strobe by a rising clock make
        two level shifters switch in opposite directions, and the slow edge trails by 1 to

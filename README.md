@@ -35,10 +35,12 @@ Each figure below comes from the named testbench and corner and says what it was
 Nothing has been drawn or extracted yet: every figure is from the schematic.
 
 The main figure is met at every corner on the schematic. The table gives each row of the
-specification with its figure at typical, slow_cold and fast_hot. Column figures come from
-`signoff sim signoff/column.toml column --corner CORNER --at vex=V --samples 0` (schematic,
-FSM through d_cosim), matching figures from the named testbench with 40 fixed-seed mismatch
-samples at typical (schematic), and logic figures from the logic scripts.
+specification with its figure at typical, slow_cold and fast_hot, as the CI run of
+`signoff run signoff/column.toml` on a fresh clone printed them (its spec/table.md). Column
+figures are from the schematic with the FSM through d_cosim and no mismatch, matching figures
+from the named testbench with 40 fixed-seed mismatch samples at typical (schematic), and logic
+figures from the logic scripts. The same figures came out of `signoff sim` runs of each corner
+before that run.
 
 | Row | Limit | vex | typical | slow_cold | fast_hot | Testbench |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -51,14 +53,14 @@ samples at typical (schematic), and logic figures from the logic scripts.
 | Hits from the masked pixel | 0 | 1.0 V | 0 | 0 | 0 | column |
 | Static power, all eight pixels masked | 400 uW (typical) | 1.0 V | 183 uW | | | column |
 | | | 2.0 V | 244 uW | | | column |
-| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.31% | | | pixel_match |
+| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.82% | | | pixel_match |
 | Comparator offset sigma at the tap | 10 mV | 1.0 V | 5.03 mV | | | comparator_offset |
 | | | 2.0 V | 4.33 mV | | | comparator_offset |
 | Model against transistors | 3% | both | not built | | | model |
 | FSM testbench failures | 0 | | 0 | | | logic_bench |
 | Outputs unknown after reset | 0 | | 0 | | | logic_reset |
-| Setup slack, slow library, 5% derate | 0 ns or more | | 8.643 ns | | | logic_flow |
-| Hold slack, fast library, 5% derate | 0 ns or more | | 0.110 ns | | | logic_flow |
+| Setup slack, slow library, 5% derate | 0 ns or more | | 8.666 ns | | | logic_flow |
+| Hold slack, fast library, 5% derate | 0 ns or more | | 0.123 ns | | | logic_flow |
 | Routing and antenna violations | 0 | | 0 | | | logic_flow |
 
 The project's own rows, from the design review:
@@ -75,7 +77,8 @@ The project's own rows, from the design review:
 | | | 2.0 V | -0.14% | -0.18% | -0.12% | pixel |
 
 The replica anode 1 ns before release, printed by the column testbench, is 0.22% below vex at
-1.0 V and 0.16% below at 2.0 V (typical). The pixel testbench's hit, clear, mask and unmask
+1.0 V and 0.16% below at 2.0 V (typical). Without mismatch the pixel's dead time lies 0.05%
+above the replica's ramp at the typical calibrated code (pixel_match, `--samples 0`). The pixel testbench's hit, clear, mask and unmask
 checks pass at every corner and both excess levels. The DAC legs are drawn as one device each,
 with m equal to the unit count, so they share one mismatch draw. The schematic therefore shows
 no DNL, and the matching rows see the DAC only through its common bias line, which pixel and
@@ -144,6 +147,6 @@ CPU time of one column run (one thread, read from the runs above with /usr/bin/t
 Every column run is over the plan's budget of 5 CPU-minutes at vex 1.0 V (doc/failures.rst
 gives the cause). The six column runs take about 74 CPU-minutes. The other testbenches add
 about 27 CPU-minutes for the comparator offset (80 samples), 15 for pixel_match (40 samples),
-3 for the pixel testbench, 2.5 for the flow and 2 for the planted faults, so the whole of
-`signoff run` takes about 125 CPU-minutes, within the 150 budgeted, or about an hour on 2
-cores.
+3 for the pixel testbench, 2.5 for the flow and 2 for the planted faults. The CI run on a fresh
+clone (`.ci/run`, 8 cores) took 117 CPU-minutes and 19 minutes, within the 150 CPU-minutes
+budgeted; on 2 cores that is about an hour.
