@@ -164,7 +164,6 @@ echo unmask_hits = $&unmask_hits
 if $&excess < 1.5
   let hits_latched = 0
   let masked_hits = 0
-  let expected_pixel = 0
   foreach frame_end 2.195u 2.345u 2.495u 2.645u 2.795u 2.945u 3.095u 3.245u 3.395u
     foreach pixel 0 1 2 3 4 5 6
       meas tran level find v(hit$pixel) at=$frame_end
