@@ -19,10 +19,11 @@ Dead time longer than planned
 -----------------------------
 
 At the plan's currents (17 uA at vex 1.0 V, 35 uA at vex 2.0 V) the pixel's dead time is
-108 to 111 ns (pixel testbench), because the anode carries more capacitance than planned (the
-mask switch and its compensation devices) and at vex 1.0 V the sink leaves saturation near
-0.2 V. The calibration absorbs it by choosing a higher code (30 rather than 24 at vex 1.0 V,
-pixel_match testbench).
+110 to 112 ns (pixel testbench, every corner), because the anode carries more capacitance than
+planned (the mask switch, its compensation devices and two dummies of the comparator's input
+devices) and at vex 1.0 V the sink leaves saturation near 0.2 V. The calibration absorbs it by
+choosing a higher code (30 rather than 24 at vex 1.0 V, and 88 rather than 78 at 2.0 V, column
+testbench at typical).
 
 Bench SPAD held on by a long trigger
 ------------------------------------
