@@ -22,8 +22,9 @@ rc6 c6 code6 2k
 x1 vdd 0 iref code0 code1 code2 code3 code4 code5 code6 bias dac
 
 * nine pixel sinks and the bias wiring
+* the sink under test has its drain at 1.0 V, near the master diode's own drain voltage
 vsink drain 0 0.5
-vsink1 drain1 0 0.5
+vsink1 drain1 0 1.0
 xs1 drain1 bias 0 0 sg13_hv_nmos w=8u l=2u ng=2
 xs2 drain bias 0 0 sg13_hv_nmos w=8u l=2u ng=2
 xs3 drain bias 0 0 sg13_hv_nmos w=8u l=2u ng=2
@@ -50,9 +51,9 @@ cwire bias 0 0.2p
 .meas tran end7 find i(vsink1) at=11.99u
 .meas tran end8 find i(vsink1) at=13.49u
 .meas tran end9 find i(vsink1) at=14.99u
-.meas tran i_code0_ua param='-1e6*end0'
-.meas tran i_code78_ua param='-1e6*end6'
-.meas tran i_code127_ua param='-1e6*end9'
+.meas tran recharge_code0_ua param='-1e6*end0'
+.meas tran recharge_code78_ua param='-1e6*end6'
+.meas tran recharge_code127_ua param='-1e6*end9'
 .meas tran lsb_ua param='(end0-end9)*1e6/127'
 
 * error after each step in lsb at 60, 120 and 180 ns after the code edge, and its largest size in between

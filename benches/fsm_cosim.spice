@@ -1,6 +1,5 @@
 calibration FSM in d_cosim, driving level_up cells through kit buffers
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param target=24
 

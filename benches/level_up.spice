@@ -1,6 +1,5 @@
 level_up from a kit 1.2 V buffer into 0.1 pF, returned by level_down into a kit buffer
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 vdd vdd 0 {vdd}

@@ -15,20 +15,20 @@ C {ipin.sym} -400 -120 0 0 {name=p8 lab=code4}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=code5}
 C {ipin.sym} -400 -40 0 0 {name=p10 lab=code6}
 C {opin.sym} -400 0 0 0 {name=p11 lab=bias}
-T {legs are single devices with m equal to their unit count to keep the column run fast, so each leg takes one mismatch draw} -400 -820 0 0 0.25 0.25 {}
+T {every unit and its cascode are instances of their own, so each unit takes its own mismatch draw} -400 -820 0 0 0.25 0.25 {}
 T {every unit conducts at every code and its current is steered to sum or dump, which keeps code-dependent charge off the reference and the cascode line} -400 -780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=8u w=0.5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR[14:0] l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p12 lab=iref}
 C {lab_pin.sym} -20 0 0 1 {name=p13 lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=p14 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=p15 lab=vss}
-T {reference diode: 16 units, so one unit is iref/16} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M2 l=8u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+T {reference diode: 15 units, so one unit is iref/15} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MCOPY[7:0] l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=p16 lab=copy}
 C {lab_pin.sym} -20 300 0 1 {name=p17 lab=iref}
 C {lab_pin.sym} 20 330 0 1 {name=p18 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=p19 lab=vss}
-T {iref/2 copy feeds a separate cascode line to keep switching kicks off the reference diode} 60 280 0 0 0.2 0.2 {}
+T {8/15 iref copy feeds a separate cascode line to keep switching kicks off the reference diode} 60 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=p20 lab=vdd}
 C {lab_pin.sym} -20 -600 0 1 {name=p21 lab=copy}
@@ -40,35 +40,35 @@ C {lab_pin.sym} 280 -600 0 1 {name=p25 lab=copy}
 C {lab_pin.sym} 320 -570 0 1 {name=p26 lab=cascode}
 C {lab_pin.sym} 320 -600 0 1 {name=p27 lab=vdd}
 T {1:1 copy, long for a steady current} 360 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=M5 l=2u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=MSC[7:0] l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=p28 lab=cascode}
 C {lab_pin.sym} 280 -300 0 1 {name=p29 lab=cascode}
 C {lab_pin.sym} 320 -270 0 1 {name=p30 lab=stack}
 C {lab_pin.sym} 320 -300 0 1 {name=p31 lab=vss}
 T {stacked diodes at cascode and unit density give every unit the drain voltage of the reference diode} 360 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M6 l=8u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MS[7:0] l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=p32 lab=stack}
 C {lab_pin.sym} 280 0 0 1 {name=p33 lab=stack}
 C {lab_pin.sym} 320 30 0 1 {name=p34 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=p35 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=M7 l=0.45u w=0.5u ng=1 m=31 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=M7 l=0.45u w=0.5u ng=1 m=28 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=p36 lab=sum}
 C {lab_pin.sym} 880 -300 0 1 {name=p37 lab=vdd}
 C {lab_pin.sym} 920 -270 0 1 {name=p38 lab=steer_base}
 C {lab_pin.sym} 920 -300 0 1 {name=p39 lab=vss}
 T {always on, matches the stack of a steered leg} 960 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -150 0 0 {name=M8 l=2u w=0.5u ng=1 m=31 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -150 0 0 {name=MBC[27:0] l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 1 {name=p40 lab=steer_base}
 C {lab_pin.sym} 880 -150 0 1 {name=p41 lab=cascode}
-C {lab_pin.sym} 920 -120 0 1 {name=p42 lab=unit_base}
+C {lab_pin.sym} 920 -120 0 1 {name=p42 lab=mid_base[27:0]}
 C {lab_pin.sym} 920 -150 0 1 {name=p43 lab=vss}
 T {cascode: short, its mismatch barely moves the current} 960 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M9 l=8u w=0.5u ng=1 m=31 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=p44 lab=unit_base}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MB[27:0] l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=p44 lab=mid_base[27:0]}
 C {lab_pin.sym} 880 0 0 1 {name=p45 lab=iref}
 C {lab_pin.sym} 920 30 0 1 {name=p46 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=p47 lab=vss}
-T {unit: 0.5u x 8u in moderate inversion (Vov near 0.2 V) for matching} 960 -20 0 0 0.2 0.2 {}
+T {unit: 0.5u x 8u in moderate inversion (Vov near 0.2 V) for matching; base leg of 28 units sets code 0 near 9.3 uA} 960 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -300 0 0 {name=M10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=p48 lab=sum}
 C {lab_pin.sym} 1580 -300 0 1 {name=p49 lab=code0}
@@ -91,13 +91,13 @@ C {lab_pin.sym} 1920 -420 0 1 {name=p62 lab=vss}
 C {lab_pin.sym} 1920 -450 0 1 {name=p63 lab=vss}
 T {steering pair at unit density gives every leg the same drop} 1660 -360 0 0 0.2 0.2 {}
 T {local inverter for the dump switch, a few fF on the code line} 1960 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -150 0 0 {name=M14 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -150 0 0 {name=MC0 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -180 0 1 {name=p64 lab=steer_0}
 C {lab_pin.sym} 1580 -150 0 1 {name=p65 lab=cascode}
-C {lab_pin.sym} 1620 -120 0 1 {name=p66 lab=unit_0}
+C {lab_pin.sym} 1620 -120 0 1 {name=p66 lab=mid0}
 C {lab_pin.sym} 1620 -150 0 1 {name=p67 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M15 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=p68 lab=unit_0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MU0 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=p68 lab=mid0}
 C {lab_pin.sym} 1580 0 0 1 {name=p69 lab=iref}
 C {lab_pin.sym} 1620 30 0 1 {name=p70 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=p71 lab=vss}
@@ -121,13 +121,13 @@ C {lab_pin.sym} 2620 -480 0 1 {name=p84 lab=code_b1}
 C {lab_pin.sym} 2580 -450 0 1 {name=p85 lab=code1}
 C {lab_pin.sym} 2620 -420 0 1 {name=p86 lab=vss}
 C {lab_pin.sym} 2620 -450 0 1 {name=p87 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -150 0 0 {name=M20 l=2u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -150 0 0 {name=MC1[1:0] l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -180 0 1 {name=p88 lab=steer_1}
 C {lab_pin.sym} 2280 -150 0 1 {name=p89 lab=cascode}
-C {lab_pin.sym} 2320 -120 0 1 {name=p90 lab=unit_1}
+C {lab_pin.sym} 2320 -120 0 1 {name=p90 lab=mid1[1:0]}
 C {lab_pin.sym} 2320 -150 0 1 {name=p91 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 0 0 0 {name=M21 l=8u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 -30 0 1 {name=p92 lab=unit_1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 0 0 0 {name=MU1[1:0] l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 -30 0 1 {name=p92 lab=mid1[1:0]}
 C {lab_pin.sym} 2280 0 0 1 {name=p93 lab=iref}
 C {lab_pin.sym} 2320 30 0 1 {name=p94 lab=vss}
 C {lab_pin.sym} 2320 0 0 1 {name=p95 lab=vss}
@@ -151,13 +151,13 @@ C {lab_pin.sym} 3320 -480 0 1 {name=p108 lab=code_b2}
 C {lab_pin.sym} 3280 -450 0 1 {name=p109 lab=code2}
 C {lab_pin.sym} 3320 -420 0 1 {name=p110 lab=vss}
 C {lab_pin.sym} 3320 -450 0 1 {name=p111 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -150 0 0 {name=M26 l=2u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -150 0 0 {name=MC2[3:0] l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -180 0 1 {name=p112 lab=steer_2}
 C {lab_pin.sym} 2980 -150 0 1 {name=p113 lab=cascode}
-C {lab_pin.sym} 3020 -120 0 1 {name=p114 lab=unit_2}
+C {lab_pin.sym} 3020 -120 0 1 {name=p114 lab=mid2[3:0]}
 C {lab_pin.sym} 3020 -150 0 1 {name=p115 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=M27 l=8u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 1 {name=p116 lab=unit_2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=MU2[3:0] l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=p116 lab=mid2[3:0]}
 C {lab_pin.sym} 2980 0 0 1 {name=p117 lab=iref}
 C {lab_pin.sym} 3020 30 0 1 {name=p118 lab=vss}
 C {lab_pin.sym} 3020 0 0 1 {name=p119 lab=vss}
@@ -181,13 +181,13 @@ C {lab_pin.sym} 4020 -480 0 1 {name=p132 lab=code_b3}
 C {lab_pin.sym} 3980 -450 0 1 {name=p133 lab=code3}
 C {lab_pin.sym} 4020 -420 0 1 {name=p134 lab=vss}
 C {lab_pin.sym} 4020 -450 0 1 {name=p135 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -150 0 0 {name=M32 l=2u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -150 0 0 {name=MC3[7:0] l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 -180 0 1 {name=p136 lab=steer_3}
 C {lab_pin.sym} 3680 -150 0 1 {name=p137 lab=cascode}
-C {lab_pin.sym} 3720 -120 0 1 {name=p138 lab=unit_3}
+C {lab_pin.sym} 3720 -120 0 1 {name=p138 lab=mid3[7:0]}
 C {lab_pin.sym} 3720 -150 0 1 {name=p139 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3700 0 0 0 {name=M33 l=8u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3720 -30 0 1 {name=p140 lab=unit_3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 0 0 0 {name=MU3[7:0] l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -30 0 1 {name=p140 lab=mid3[7:0]}
 C {lab_pin.sym} 3680 0 0 1 {name=p141 lab=iref}
 C {lab_pin.sym} 3720 30 0 1 {name=p142 lab=vss}
 C {lab_pin.sym} 3720 0 0 1 {name=p143 lab=vss}
@@ -211,13 +211,13 @@ C {lab_pin.sym} 4720 -480 0 1 {name=p156 lab=code_b4}
 C {lab_pin.sym} 4680 -450 0 1 {name=p157 lab=code4}
 C {lab_pin.sym} 4720 -420 0 1 {name=p158 lab=vss}
 C {lab_pin.sym} 4720 -450 0 1 {name=p159 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4400 -150 0 0 {name=M38 l=2u w=0.5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 -150 0 0 {name=MC4[15:0] l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -180 0 1 {name=p160 lab=steer_4}
 C {lab_pin.sym} 4380 -150 0 1 {name=p161 lab=cascode}
-C {lab_pin.sym} 4420 -120 0 1 {name=p162 lab=unit_4}
+C {lab_pin.sym} 4420 -120 0 1 {name=p162 lab=mid4[15:0]}
 C {lab_pin.sym} 4420 -150 0 1 {name=p163 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4400 0 0 0 {name=M39 l=8u w=0.5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 -30 0 1 {name=p164 lab=unit_4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 0 0 0 {name=MU4[15:0] l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -30 0 1 {name=p164 lab=mid4[15:0]}
 C {lab_pin.sym} 4380 0 0 1 {name=p165 lab=iref}
 C {lab_pin.sym} 4420 30 0 1 {name=p166 lab=vss}
 C {lab_pin.sym} 4420 0 0 1 {name=p167 lab=vss}
@@ -241,13 +241,13 @@ C {lab_pin.sym} 5420 -480 0 1 {name=p180 lab=code_b5}
 C {lab_pin.sym} 5380 -450 0 1 {name=p181 lab=code5}
 C {lab_pin.sym} 5420 -420 0 1 {name=p182 lab=vss}
 C {lab_pin.sym} 5420 -450 0 1 {name=p183 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5100 -150 0 0 {name=M44 l=2u w=0.5u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 -150 0 0 {name=MC5[31:0] l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5120 -180 0 1 {name=p184 lab=steer_5}
 C {lab_pin.sym} 5080 -150 0 1 {name=p185 lab=cascode}
-C {lab_pin.sym} 5120 -120 0 1 {name=p186 lab=unit_5}
+C {lab_pin.sym} 5120 -120 0 1 {name=p186 lab=mid5[31:0]}
 C {lab_pin.sym} 5120 -150 0 1 {name=p187 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5100 0 0 0 {name=M45 l=8u w=0.5u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5120 -30 0 1 {name=p188 lab=unit_5}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 0 0 0 {name=MU5[31:0] l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 -30 0 1 {name=p188 lab=mid5[31:0]}
 C {lab_pin.sym} 5080 0 0 1 {name=p189 lab=iref}
 C {lab_pin.sym} 5120 30 0 1 {name=p190 lab=vss}
 C {lab_pin.sym} 5120 0 0 1 {name=p191 lab=vss}
@@ -271,13 +271,13 @@ C {lab_pin.sym} 6120 -480 0 1 {name=p204 lab=code_b6}
 C {lab_pin.sym} 6080 -450 0 1 {name=p205 lab=code6}
 C {lab_pin.sym} 6120 -420 0 1 {name=p206 lab=vss}
 C {lab_pin.sym} 6120 -450 0 1 {name=p207 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5800 -150 0 0 {name=M50 l=2u w=0.5u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 -150 0 0 {name=MC6[63:0] l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5820 -180 0 1 {name=p208 lab=steer_6}
 C {lab_pin.sym} 5780 -150 0 1 {name=p209 lab=cascode}
-C {lab_pin.sym} 5820 -120 0 1 {name=p210 lab=unit_6}
+C {lab_pin.sym} 5820 -120 0 1 {name=p210 lab=mid6[63:0]}
 C {lab_pin.sym} 5820 -150 0 1 {name=p211 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5800 0 0 0 {name=M51 l=8u w=0.5u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5820 -30 0 1 {name=p212 lab=unit_6}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 0 0 0 {name=MU6[63:0] l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5820 -30 0 1 {name=p212 lab=mid6[63:0]}
 C {lab_pin.sym} 5780 0 0 1 {name=p213 lab=iref}
 C {lab_pin.sym} 5820 30 0 1 {name=p214 lab=vss}
 C {lab_pin.sym} 5820 0 0 1 {name=p215 lab=vss}
