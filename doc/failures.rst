@@ -77,3 +77,35 @@ pixels then latched a false hit in one 0.7 ns step while their anodes fell slowl
 sense threshold: the truncation error control accepted a step in which every hit latch had
 settled into the wrong state, although no input of the latch had moved. trtol stays at the
 value that ngspice chooses.
+
+DAC range short of 50 uA
+------------------------
+
+With a reference diode of 16 units and a base leg of 31, the ideal top of the range was
+2 x 158 x 2.5 uA / 16 = 49.4 uA, which left no room for the summing mirror's loss. The dac
+testbench gave 9.56 uA at code 0 and 48.13 uA at code 127 (sink drain at 0.5 V, typical). The
+reference diode now has 15 units and the base leg 28, for an ideal 9.33 to 51.67 uA. With the
+sink drain at 1.0 V the dac testbench gives 9.48 and 51.67 uA at typical, 9.43 and 51.51 uA at
+slow_cold and 9.52 and 51.82 uA at fast_hot (schematic). The LSB grew from 0.31 to 0.33 uA, and the calibrated code at vex
+1.0 V moved from 30 to 29 (column testbench, typical, schematic).
+
+One mismatch draw per DAC leg
+-----------------------------
+
+Each leg was one device with m equal to its unit count, so the kit's mismatch model drew one
+deviation for the whole leg and the schematic could show no step error. Every unit and its
+cascode are now instances of their own (xschem vector instances such as MU6[63:0]). Over 40
+fixed-seed samples at typical the smallest major-carry step is 0.36 LSB and the 63 to 64
+carry has a sigma of 0.30 LSB (dac_monotonic testbench, schematic).
+
+The full 128-code DC sweep needs dynamic gmin stepping at nearly every code with the kit's
+devices, with the old DAC as well, and takes about 2.3 CPU-minutes with the split units. It is
+therefore run without mismatch, and the 40 samples measure the seven major carries alone,
+which are the only distinct steps of a binary-weighted DAC.
+
+Kit cells by absolute path
+--------------------------
+
+Three testbenches included the kit's standard-cell netlist from a fixed folder, so they broke
+on a machine with the PDK elsewhere. They now leave the kit's cells to signoff, which supplies
+them from the PDK in use.
