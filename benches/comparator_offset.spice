@@ -14,7 +14,8 @@ cclk_b clk_b 0 10f
 xladder vex 0 tap ladder
 
 * ramp across the tap, 1 mV a strobe
-vramp ramp 0 pwl(0 {0.2*vex-0.016} 0.1u {0.2*vex-0.016} 0.74u {0.2*vex+0.016})
+.param tap_ratio=0.1963
+vramp ramp 0 pwl(0 {tap_ratio*vex-0.016} 0.1u {tap_ratio*vex-0.016} 0.74u {tap_ratio*vex+0.016})
 * replica anode, fed through the Thevenin resistance of the tap so the kickback is alike on both inputs
 rinp ramp inp 32k
 cinp inp 0 2p

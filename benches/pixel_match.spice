@@ -1,12 +1,9 @@
 pixel_match testbench: one live pixel against the replica on the dac bias line
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/spad.spice
 
-* typical calibrated code
-* the search ends on the largest code whose replica dead time exceeds 100 ns: 100.28 ns at
-* code 30 and 98.68 ns at code 31 (this testbench, typical, vex 1.0, no mismatch)
-.param code=30
+* typical calibrated code at each excess level, read off the column testbench
+.param code={vex > 1.5 ? 84 : 29}
 .param t_release=30n
 .param t_trigger=250n
 

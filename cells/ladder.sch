@@ -24,7 +24,8 @@ C {lab_pin.sym} 0 330 0 1 {name=p11 lab=n2}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=R5 w=0.5u l=78u m=1 b=0 model=rppd body=sub! spiceprefix=X}
 C {lab_pin.sym} 0 470 0 1 {name=p12 lab=n2}
 C {lab_pin.sym} 0 530 0 1 {name=p13 lab=tap}
-C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=R6 w=0.5u l=78u m=1 b=0 model=rppd body=sub! spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=R6 w=0.5u l=76.2u m=1 b=0 model=rppd body=sub! spiceprefix=X}
+T {76.2 um: tap at 19.63% of vex, which centres the calibrated dead time over the one-sided LSB, the comparator lag and the corners} 60 750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 670 0 1 {name=p14 lab=tap}
 C {lab_pin.sym} 0 730 0 1 {name=p15 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R7 w=0.5u l=78u m=1 b=0 model=rppd body=sub! spiceprefix=X}

@@ -46,11 +46,11 @@ C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vss}
 T {local inverter, static only} 1000 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=M6 l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 1280 0 0 1 {name=l22 lab=dummy}
-C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdd}
-T {dummy: the comparator input device} 1260 50 0 0 0.15 0.15 {}
+T {dummy: the comparator input device, its channel off as between strobes} 1260 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=M41 l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} 1540 0 0 1 {name=l202 lab=dummy}
