@@ -22,8 +22,8 @@ At the plan's currents (17 uA at vex 1.0 V, 35 uA at vex 2.0 V) the pixel's dead
 110 to 112 ns (pixel testbench, every corner), because the anode carries more capacitance than
 planned (the mask switch, its compensation devices and two dummies of the comparator's input
 devices) and at vex 1.0 V the sink leaves saturation near 0.2 V. The calibration absorbs it by
-choosing a higher code (30 rather than 24 at vex 1.0 V, and 88 rather than 78 at 2.0 V, column
-testbench at typical).
+choosing a higher code than planned (29 at vex 1.0 V and 84 at 2.0 V with the present DAC,
+against the plan's 24 and 78 on the first DAC, column testbench at typical, schematic).
 
 Bench SPAD held on by a long trigger
 ------------------------------------
@@ -109,3 +109,62 @@ Kit cells by absolute path
 Three testbenches included the kit's standard-cell netlist from a fixed folder, so they broke
 on a machine with the PDK elsewhere. They now leave the kit's cells to signoff, which supplies
 them from the PDK in use.
+
+Pixel slower than the replica at vex 2.0 V
+------------------------------------------
+
+At vex 2.0 V the column calibrated to 103.2 ns at typical. In pixel_match at vex 2.0 V and
+code 85 the pixel took 101.8 ns against the replica's 100.1 ns (+1.75%), while at vex 1.0 V and
+code 29 the two agreed within 0.05%. Timing both anodes through every 0.1 V of their fall
+showed the pixel losing 0.07 ns in every step at both levels, a steady 1.1% (about 26 fF) of
+extra anode capacitance.
+
+The pixel's dummy of the comparator input device had its source, drain and bulk on vdd, so its
+channel was inverted over the whole anode swing. Between strobes the input device itself has
+its drain on the reset transistor at vss and its source on the floating tail, so its channel is
+off and the replica anode sees only overlap and depletion capacitance. At vex 1.0 V the extra
+load happened to cancel the pixel's lower start, and pixel_match ran at 1.0 V only.
+
+The dummy now has its source and drain on vss and its bulk on vdd. The kick-cancel dummy keeps
+its terminals on vdd, where clk_n rests between strobes. The pixel now tracks the replica within
+0.01 ns over the whole ramp. What remains is the avalanche time against the pixel's lower start,
+which the budget expects (pixel_match, no mismatch, typical calibrated codes 29 and 84):
+
+=======  =======  =========  ========
+vex      typical  slow_cold  fast_hot
+=======  =======  =========  ========
+1.0 V    -1.02%   -1.06%     -1.46%
+2.0 V    +0.68%   +0.24%     +0.75%
+=======  =======  =========  ========
+
+The search's decisions had put the comparator's threshold 8 to 21 mV above the tap at vex 2.0 V.
+This is a lag, not an offset. In the column the tap lies within 0.1 mV of its DC level before
+every strobe, and the static offset is under 0.2 mV. The comparator settles its decision a
+fraction of a nanosecond after clk_n crosses vdd/2 while the replica is still falling, and the
+same lag reads as twice the voltage at 2.0 V. The codes that the column keeps and rejects put it
+at 0.54 to 0.6 ns at typical, 0.42 to 0.86 ns at slow_cold and about zero at fast_hot. The
+comparator_offset testbench, which strobes on every cycle, lifts its own tap by 5 to 7 mV
+between strobes, which the column with one strobe a bit never sees.
+
+Calibrated dead time off centre
+-------------------------------
+
+The search keeps the largest code whose replica is still above the tap at the strobe, so the
+calibrated dead time lies between its target and one LSB above it (1.7% at vex 1.0 V, 0.85% at
+2.0 V). The comparator's lag adds to the target, and the pixel's deviation from the replica
+puts the two excess levels 1.7 to 2.2% apart. With the tap at 20% these terms left the possible
+dead times at about 98.8 to 102.1 ns over the corners.
+
+The bottom ladder segment is now 76.2 um against 78 um for the others, which puts the tap at
+19.63% of vex and shortens the calibrated dead time by 0.46% at both levels. The ratio is the
+same at every resistor corner. Dead time is still measured at 20% of vex. A tap at 19.28% was
+tried first and left fast_hot at vex 1.0 V on 97.96 ns (code 30), with that code kept by only
+0.03 ns. With the tap at 19.63% the column gives (schematic, no mismatch, code in parentheses):
+
+=========  =============  ==============
+Corner     vex 1.0 V      vex 2.0 V
+=========  =============  ==============
+typical    99.81 ns (29)  101.77 ns (84)
+slow_cold  99.69 ns (29)  100.80 ns (85)
+fast_hot   99.63 ns (29)  100.54 ns (85)
+=========  =============  ==============
