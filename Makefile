@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells rtl test signoff clean
+.PHONY: all cells rtl layout plots test signoff crossings clean
 
-all: cells rtl
+all: cells rtl layout
 
 test: all
 	python3 -m pytest -q tests
@@ -41,5 +41,27 @@ build/rtl/calibration.vvp: rtl/calibration.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+layout: build/layout/dac.gds
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Magic draws the cell from the kit's device generators; it writes the GDS only
+build/layout/dac.gds: layout/dac.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl > build/layout/dac.log 2>&1 </dev/null
+	@if grep -q 'Error' build/layout/dac.log || ! test -s $@; then cat build/layout/dac.log; rm -f $@; exit 1; fi
+
+# the committed picture of the drawn array, tinted by leg
+plots: doc/plots/dac_array.png
+
+doc/plots/dac_array.png: build/layout/dac.gds scripts/dac_array_png.py layout/dac.tcl
+	@mkdir -p doc/plots
+	klayout -zz -r scripts/dac_array_png.py -rd gds=build/layout/dac.gds -rd png=$@
+
 clean:
 	rm -rf build
+
+# supply, temperature and rppd crossings, once outside CI; the README keeps the figures
+crossings: all
+	signoff sim benches/crossings.toml column dac comparator_offset -j 4 --out build/crossings
