@@ -90,10 +90,7 @@ Wiring and shielding
 --------------------
 
 The steered nets move with every code, because each leg's switch node follows the summing or
-the dump diode. The first drawn version ran each site's output stub in Metal2 next to the
-Metal2 gate lines of the units and cascodes, and the dac testbench's 64 to 96 step then left
-3.3 LSB of error 60 ns after the code edge, against 0.03 LSB on the schematic (typical). The
-routing is now layered so that the steered nets never run beside iref or the cascode line:
+the dump diode. The routing is layered so that they never run beside iref or the cascode line:
 
 * Metal1: the units' gate strips joined along each row (iref), bridged in Metal2 over the stack
   units and the dummy, whose gates are on other nets; the vss tap rows.
@@ -127,9 +124,7 @@ conducts at every code. bias is the dac's own part of that net; the column adds 
 wiring. All the steered nets together couple 9.6 fF into iref and 26.6 fF into the cascode line.
 
 The dac testbench on the extracted netlist (``signoff sim signoff/dac.toml dac``, one corner a
-run; ``signoff run signoff/dac.toml`` gives the same range figures):
-
-The last two columns are the error 60 ns after the code edge of the steps 64 to 96 and 0 to 64.
+run) gives the range and the error 60 ns after the code edge of the steps 64 to 96 and 0 to 64:
 
 ==========  ===========  =============  ==================  ==================
 Corner      Code 0 (uA)  Code 127 (uA)  64 to 96 (LSB)      0 to 64 (LSB)
@@ -139,18 +134,13 @@ slow_cold   9.427        51.505         -0.33               -0.02
 fast_hot    9.525        51.822         -0.58               -0.32
 ==========  ===========  =============  ==================  ==================
 
-Both range rows hold at every corner (at most 10 uA at code 0, at least 50 uA at code 127); the
-schematic gives 9.48 / 51.67 uA at typical. The settling is worse than the schematic's
-(-0.03 LSB at typical): each leg's switch node follows the summing or the dump diode, and the
-wiring of the steered nets (74 to 129 fF on each of the four largest legs) loads those diodes.
-Grounded shields between the tracks and between the buses made it worse (-1.46 LSB at
-typical), because they add load rather than take it off; spreading the tracks and buses apart
-left the coupling between the steered nets at about 108 fF in all. The error falls to -0.08 LSB
-by 180 ns (typical).
+Both range rows hold at every corner. The settling is slower than the schematic's (-0.03 LSB
+at typical), because the wiring of the steered nets (74 to 129 fF on each of the four largest
+legs) loads the summing and dump diodes. The error falls to -0.15 LSB by 120 ns and -0.08 LSB by
+180 ns (typical), and the column chose the same codes with the drawn array as with the
+schematic at all three corners and both excess levels.
 
-Device count: 720 transistors in the extracted netlist. 701 NMOS: 186 units, 163 cascodes, 61
-dummies, 282 steering fingers (2 x 127 and M7's 28), M54's 2 fingers and the inverters' 7.
-19 PMOS: M3, M4, M52 x 2, M53 x 4, M55 x 2, the block's 2 dummies and the inverters' 7. The
-schematic has 384 instances, since ngspice evaluates a device with ``m`` once; the steering
-fingers account for most of the difference, and every one of the 720 costs run time in the
-column's transient.
+The extracted netlist holds 720 transistors against the schematic's 384 instances: 186 units,
+163 cascodes, 61 dummies, 282 steering fingers (2 x 127 and M7's 28), M54's 2 fingers, 14 in the
+inverters and 12 PMOS in the mirror block. The column run at slow_cold and vex 1.0 V took 9.8
+CPU-minutes with the drawn array (column testbench, KLU).

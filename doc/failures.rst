@@ -168,3 +168,34 @@ typical    99.81 ns (29)  101.77 ns (84)
 slow_cold  99.69 ns (29)  100.80 ns (85)
 fast_hot   99.63 ns (29)  100.54 ns (85)
 =========  =============  ==============
+
+DAC settling lost to wiring
+---------------------------
+
+In the first drawn version each site's output stub ran in Metal2 beside the Metal2 gate lines
+of the units and cascodes, about 175 fF of coupling between iref and the steered nets. The dac
+testbench then left 3.3 LSB of error 60 ns after the 64 to 96 step (typical, extracted), against
+0.03 LSB on the schematic. The iref gate strips are now joined in Metal1 under a grounded Metal3
+sheet, the output stubs run in Metal4 above it, and the Metal5 tracks and Metal4 buses are
+spread apart. Grounded shields between the tracks were tried and gave 1.46 LSB, because they
+load the summing and dump diodes more than they take off the coupling. The error is now -0.44
+LSB at 60 ns and -0.15 LSB at 120 ns (typical, extracted). With the steered nets' wiring
+capacitors taken out of the extracted netlist it is -0.04 LSB, so what remains is that wiring's
+load on the two diodes. The six column runs on the extracted array chose the same codes as the
+schematic.
+
+DRC while drawing
+-----------------
+
+The kit's deck found these in the first drawn versions, each mended in the script:
+
+* an nwell tie inside the thick-oxide region needs 0.62 um of nwell around it (NW.e1)
+* Magic grows pSD about 0.4 um beyond PMOS diffusion, which reached the nwell tie (pSD.b, pSD.d1,
+  pSD.e, Cnt.g1), so the tie is now 0.6 um from PMOS diffusion
+* a tap's pSD must stay 0.40 um from an NMOS gate (pSD.j1), so the inverters' NMOS moved up
+* lone 0.3 um square via pads fall under the Metal2 and Metal3 minimum area (M2.d, M3.d), so
+  they are 0.6 by 0.3 um
+* the generator's separate nwells left notches (NW.b), so one nwell covers the PMOS block
+* a notch in the inverter gate strap and the wide-line spacing between the mid-node bar and the
+  iref line (M1.b, M1.e)
+* 0.005 um of Metal1 enclosure missing at the stack sites' via (V1.c)
