@@ -5,7 +5,8 @@ The plan of the column was reviewed before design work by reviewers who saw only
 requirements and the plan, working concrete cases by hand calculation with the kit's device
 data. A second reading of the plan and the specification added the cases R1 and R2. The
 table gives each failing case, its severity, the fix, and the run that covers it with its
-result where it has run. Results are from schematic runs.
+result where it has run. Column and DAC results are from runs with the extracted DAC array
+and the other blocks as schematics, and the rest from schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +23,8 @@ result where it has run. Results are from schematic runs.
      - breaks static_power
      - DAC core at half scale into a 1:2 PMOS mirror and a master diode. The legs now steer
        their current rather than switch it (see DR9), which costs about 34 uW at code 78.
-     - static_power row of the column testbench (183 uW at vex 1.0 V and 244 uW at
-       2.0 V, typical); vdd current at codes 0, 78 and 127 from the dac testbench (39.5,
-       64.0 and 79.3 uA at typical)
+     - static_power row of the column testbench (187 uW at vex 1.0 V and 249 uW at
+       2.0 V, typical); vdd current of the dac testbench at codes 0, 78 and 127
    * - DR2
      - Vex 1.0 V. The sink leaves deep triode at the avalanche and pushes its channel
        charge and Cgd vex into the shared bias line, which every sink draws again. A lone
@@ -34,8 +34,9 @@ result where it has run. Results are from schematic runs.
        charged by a one-cycle pulse ending at release; busy masks every pixel during the
        search; the burst figure is printed.
      - pixel testbench (kick 6.9 fC at vex 1.0 V, 11.3 fC at 2.0 V); column testbench,
-       burst frame with all seven live pixels within 1 ns (99.45 ns against 100.05 ns for
-       lone pixels, typical); pixel_match without mismatch (pixel 0.05% above the replica)
+       burst frame with all seven live pixels within 1 ns (98.61 ns against 99.81 ns for
+       lone pixels, typical); pixel_match without mismatch (pixel 1.02% below the replica
+       at vex 1.0 V and 0.68% above at 2.0 V, typical)
    * - DR3
      - Slow_cold, vex 2.0 V. Release by a falling charge and strobe by a rising clock make
        two level shifters switch in opposite directions, and the slow edge trails by 1 to
@@ -44,7 +45,7 @@ result where it has run. Results are from schematic runs.
      - Release (hold falling) and strobe (clk_n falling) leave the FSM on the same clock
        edge and pass through identical level_up cells as the same transition; the
        switch's PMOS gate comes from a local inverter.
-     - release_skew row of the column testbench: 0.13 to 0.39 ns at the three corners
+     - release_skew row of the column testbench: 0.05 to 0.39 ns at the three corners
        and both excess levels, against 0.5 ns; level_up mismatch spread at the hardest
        crossing gives about 38 ps between two cells
    * - DR4
@@ -67,7 +68,7 @@ result where it has run. Results are from schematic runs.
        moves 0.84%, which on top of the systematic terms misses 5%.
      - costs yield
      - Signed budget with random terms apart; input pair of 8 um2 per side.
-     - comparator_offset row (sigma 5.0 mV at vex 1.0 V and 4.3 mV at 2.0 V, 40 samples);
+     - comparator_offset row (sigma 5.0 mV at vex 1.0 V and 4.4 mV at 2.0 V, 40 samples);
        the model's calibration yield is not built yet
    * - DR7
      - A masked pixel at vex 1.0 V unmasked mid-frame without an avalanche. Its anode
@@ -84,7 +85,7 @@ result where it has run. Results are from schematic runs.
      - minor
      - Hold the replica within 0.2% of vex; start level in the signed budget.
      - replica_hold row of the pixel testbench (-0.12% to -0.18% at the three corners);
-       the column testbench prints the replica anode 1 ns before each release (-0.22% at
+       the column testbench prints the replica anode 1 ns before each release (-0.23% at
        vex 1.0 V and -0.16% at 2.0 V, typical), where the comparator input and the
        calibrated current load it a little more
    * - DR9
@@ -94,8 +95,11 @@ result where it has run. Results are from schematic runs.
      - breaks calibration
      - Current-steering legs with a dump diode equal to the summing diode, and a cascode
        gate line with a branch of its own.
-     - dac testbench: every step of the search within 0.064 LSB 60 ns after the edge, at
-       all three corners
+     - dac testbench: on the schematic every step of the search is within 0.064 LSB 60 ns
+       after the edge at all three corners. On the drawn array the 64 to 96 step leaves
+       -0.44 LSB at 60 ns and -0.15 LSB at 120 ns (typical), because the wiring of the
+       steered nets loads the summing and dump diodes; the dac_settling row holds the error
+       at 120 ns within 0.5 LSB, and the column chose the same codes as on the schematic
    * - R1
      - Vex 1.0 V, seven pixels firing together. Each ramp takes six extra kicks from the
        shared bias line, so a burst can shorten the dead time by several percent, while
@@ -104,8 +108,8 @@ result where it has run. Results are from schematic runs.
      - The kick is smaller than estimated (6.9 fC a hit at vex 1.0 V), and the master
        diode holds the line, so no change was needed. The burst and staggered frames' mean
        dead times are held to 95 to 105 ns as rows of the project's own configuration.
-     - burst_dead_time and staggered_dead_time rows of the column testbench: 99.45 and
-       100.17 ns at typical, 101.06 and 101.86 ns at slow_cold, 99.45 and 100.14 ns at
+     - burst_dead_time and staggered_dead_time rows of the column testbench: 98.61 and
+       99.52 ns at typical, 98.67 and 99.44 ns at slow_cold, 98.58 and 99.26 ns at
        fast_hot
    * - R2
      - Typical, vex 2.0 V, no hits, several pixels masked. In the plan a masked pixel's
@@ -115,4 +119,4 @@ result where it has run. Results are from schematic runs.
      - mask alone switches the pixel's sink gate from the bias line to ground (busy and
        charge leave it on); the replica has the same switch, always on.
      - static_power row, measured with all eight pixels masked and the comparator clock
-       stopped: 183 uW (vex 1.0 V) and 244 uW (vex 2.0 V) at typical
+       stopped: 187 uW (vex 1.0 V) and 249 uW (vex 2.0 V) at typical

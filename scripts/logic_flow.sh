@@ -36,11 +36,7 @@ setup=$(sta "$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib" max setup_slow)
 hold=$(sta "$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" min hold_fast)
 
 # idle power at the typical library, from the routed wiring
-ROUTED_DB=$work/results/$design/5_route.odb \
-LIBERTY=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib REPORT=$work/power_typical.rpt \
-SDC=$root/rtl/flow/calibration.sdc \
-RCX_RULES=$platform/rcx_patterns.rules \
-  openroad -no_init -no_splash -exit "$root/rtl/flow/power.tcl" > "$work/power_typical.log" 2>&1
+sta "$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib" power power_typical > /dev/null
 power=$(awk '$1 == "Total" && NF >= 5 {printf "%.3f", $5 * 1e6}' "$work/power_typical.rpt")
 
 # detailed router's final DRC count plus nets that fail the antenna check

@@ -22,67 +22,94 @@ use, so that the dead time is 100 ns within 5% at every corner.
 The replica is the ninth instance of the pixel cell. Its mask switch charges the dark replica SPAD
 to the full excess bias for one 50 MHz cycle, and then releases it. Exactly five cycles later the
 comparator, a PMOS-input StrongARM latch, decides whether the replica anode has already fallen
-through the tap at 20% of the excess bias. Seven such decisions, MSB first, set the 7-bit DAC.
-Pixels and replica share one bias line, so the code that gives the replica a 100 ns ramp gives
-every pixel the same ramp. Release and strobe leave the FSM on the same clock edge and pass
-through identical level shifters as the same (falling) transition. The comparator clock is the
-50 MHz clock gated to one strobe per bit, so no idle strobe kicks the replica during its ramp, and
-the gate stays closed once the search is done.
+through the ladder's tap. Seven such decisions, MSB first, set the 7-bit DAC. Pixels and replica
+share one bias line, so the code that gives the replica a 100 ns ramp gives every pixel the same
+ramp. Release and strobe leave the FSM on the same clock edge and pass through identical level
+shifters as the same (falling) transition. The comparator clock is the 50 MHz clock gated to one
+strobe per bit, so no idle strobe kicks the replica during its ramp, and the gate stays closed
+once the search is done.
+
+Dead time is measured to 20% of the excess bias, but the tap sits at 19.63% of vex (the bottom
+ladder segment is 76.2 um against 78 um). The search keeps the largest code whose replica is
+still above the tap at the strobe, so the calibrated dead time lies between its target and one
+LSB above it, and the comparator settles a fraction of a nanosecond after the strobe edge. The
+lower tap shortens the calibrated dead time by 0.46% at every excess bias and resistor corner,
+which centres it.
+
+The DAC (15-unit reference diode, 28-unit base leg, binary legs of 1 to 64 units, every unit
+with its own cascode) sets 9.4 to 51.8 uA. It is drawn as a common-centroid array with a ring of
+dummies (layout/dac.tcl, doc/dac_layout.rst), and every column run simulates its extracted
+netlist. The other blocks are simulated from their schematics.
 
 ## Results
 
-Each figure below comes from the named testbench and corner and says what it was simulated from.
-Nothing has been drawn or extracted yet: every figure is from the schematic.
+Each figure below names the testbench and corner that made it and says what it was simulated
+from. Column figures come from the column testbench with the extracted DAC array, the other
+blocks as schematics and the FSM through d_cosim, without mismatch (`signoff sim
+signoff/column.toml column --corner C --at vex=V --samples 0`, one run a corner and excess
+level). Matching figures come from 40 fixed-seed mismatch samples at typical on the schematic,
+DAC figures from signoff/dac.toml on the extracted array, and logic figures from the logic
+scripts.
 
-The main figure is met at every corner on the schematic. The table gives each row of the
-specification with its figure at typical, slow_cold and fast_hot, as the CI run of
-`signoff run signoff/column.toml` on a fresh clone printed them (its spec/table.md). Column
-figures are from the schematic with the FSM through d_cosim and no mismatch, matching figures
-from the named testbench with 40 fixed-seed mismatch samples at typical (schematic), and logic
-figures from the logic scripts. The same figures came out of `signoff sim` runs of each corner
-before that run.
+| Row | Limit | vex | typical | slow_cold | fast_hot | Testbench | From |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Mean pixel dead time after calibration | 95 to 105 ns | 1.0 V | 99.81 ns | 99.67 ns | 99.63 ns | column | extracted DAC |
+| | | 2.0 V | 101.77 ns | 100.79 ns | 100.54 ns | column | extracted DAC |
+| Calibrated code | | 1.0 V | 29 | 29 | 29 | column | extracted DAC |
+| | | 2.0 V | 84 | 85 | 85 | column | extracted DAC |
+| Calibration time after reset release | 3000 ns (stretch 2000) | both | 1459.1 ns | 1459.2 ns | 1459.1 ns | column | extracted DAC |
+| Latched hits from 20 avalanches | exactly 20 | 1.0 V | 20 | 20 | 20 | column | extracted DAC |
+| Hits from the masked pixel | 0 | 1.0 V | 0 | 0 | 0 | column | extracted DAC |
+| Static power, all eight pixels masked | 400 uW (typical) | 1.0 V | 187 uW | | | column | extracted DAC |
+| | | 2.0 V | 249 uW | | | column | extracted DAC |
+| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.37% | | | pixel_match | schematic |
+| Comparator offset sigma at the tap | 10 mV | 1.0 V | 5.03 mV | | | comparator_offset | schematic |
+| | | 2.0 V | 4.39 mV | | | comparator_offset | schematic |
+| Recharge current at code 0 | 10 uA at most | | 9.48 uA | 9.43 uA | 9.53 uA | dac | extracted DAC |
+| Recharge current at code 127 | 50 uA at least | | 51.67 uA | 51.51 uA | 51.82 uA | dac | extracted DAC |
+| Model against transistors | 3% | both | not built | | | model | |
+| FSM testbench failures | 0 | | 0 | | | logic_bench | RTL |
+| Outputs unknown after reset | 0 | | 0 | | | logic_reset | RTL |
+| Setup slack, slow library, 5% derate | 0 ns or more | | 8.666 ns | | | logic_flow | routed FSM |
+| Hold slack, fast library, 5% derate | 0 ns or more | | 0.123 ns | | | logic_flow | routed FSM |
+| Routing and antenna violations | 0 | | 0 | | | logic_flow | routed FSM |
 
-| Row | Limit | vex | typical | slow_cold | fast_hot | Testbench |
-| --- | --- | --- | --- | --- | --- | --- |
-| Mean pixel dead time after calibration | 95 to 105 ns | 1.0 V | 100.05 ns | 102.06 ns | 100.04 ns | column |
-| | | 2.0 V | 103.22 ns | 103.05 ns | 102.93 ns | column |
-| Calibrated code | | 1.0 V | 30 | 29 | 30 | column |
-| | | 2.0 V | 88 | 88 | 88 | column |
-| Calibration time after reset release | 3000 ns (stretch 2000) | both | 1459.1 ns | 1459.2 ns | 1459.1 ns | column |
-| Latched hits from 20 avalanches | exactly 20 | 1.0 V | 20 | 20 | 20 | column |
-| Hits from the masked pixel | 0 | 1.0 V | 0 | 0 | 0 | column |
-| Static power, all eight pixels masked | 400 uW (typical) | 1.0 V | 183 uW | | | column |
-| | | 2.0 V | 244 uW | | | column |
-| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.82% | | | pixel_match |
-| Comparator offset sigma at the tap | 10 mV | 1.0 V | 5.03 mV | | | comparator_offset |
-| | | 2.0 V | 4.33 mV | | | comparator_offset |
-| Model against transistors | 3% | both | not built | | | model |
-| FSM testbench failures | 0 | | 0 | | | logic_bench |
-| Outputs unknown after reset | 0 | | 0 | | | logic_reset |
-| Setup slack, slow library, 5% derate | 0 ns or more | | 8.666 ns | | | logic_flow |
-| Hold slack, fast library, 5% derate | 0 ns or more | | 0.123 ns | | | logic_flow |
-| Routing and antenna violations | 0 | | 0 | | | logic_flow |
+The static power row covers the analog column from its supplies in the column testbench (vdd,
+vdd_logic and vex, ladder and reference included). The calibration FSM is a digital model in
+ngspice, so its power comes from the flow instead: 79 uW at the typical library, 1.2 V, with the
+50 MHz clock running and every input still (logic_flow, routed FSM, OpenSTA's report_power). The
+two add up to 266 uW at vex 1.0 V and 328 uW at 2.0 V.
 
-The project's own rows, from the design review:
+The project's own rows:
 
-| Row | Limit | vex | typical | slow_cold | fast_hot | Testbench |
-| --- | --- | --- | --- | --- | --- | --- |
-| Burst frame, all seven live pixels within 1 ns, mean dead time | 95 to 105 ns | 1.0 V | 99.45 ns | 101.06 ns | 99.45 ns | column |
-| Staggered frame, six pixels 15 ns apart, mean dead time | 95 to 105 ns | 1.0 V | 100.17 ns | 101.86 ns | 100.14 ns | column |
-| Release-to-strobe skew, less five cycles | ±0.5 ns | 1.0 V | 0.38 ns | 0.39 ns | 0.37 ns | column |
-| | | 2.0 V | 0.30 ns | 0.13 ns | 0.23 ns | column |
-| Hits from seven pixels unmasked mid-frame | 0 | both | 0 | 0 | 0 | column |
-| Sense inverter trip | 0.3 to 0.8 V | 1.0 V | 0.568 V | 0.680 V | 0.454 V | pixel |
-| Replica hold error against vex, sink current flowing | ±0.2% | 1.0 V | -0.13% | -0.14% | -0.12% | pixel |
-| | | 2.0 V | -0.14% | -0.18% | -0.12% | pixel |
+| Row | Limit | vex | typical | slow_cold | fast_hot | Testbench | From |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Burst frame, all seven live pixels within 1 ns, mean dead time | 95 to 105 ns | 1.0 V | 98.61 ns | 98.67 ns | 98.58 ns | column | extracted DAC |
+| Staggered frame, six pixels 15 ns apart, mean dead time | 95 to 105 ns | 1.0 V | 99.52 ns | 99.44 ns | 99.26 ns | column | extracted DAC |
+| Release-to-strobe skew, less five cycles | ±0.5 ns | 1.0 V | 0.38 ns | 0.39 ns | 0.37 ns | column | extracted DAC |
+| | | 2.0 V | 0.06 ns | 0.05 ns | 0.36 ns | column | extracted DAC |
+| Hits from seven pixels unmasked mid-frame | 0 | both | 0 | 0 | 0 | column | extracted DAC |
+| Pixel against replica at the calibrated code, no mismatch | -0.25 to 1.2% | 2.0 V | 0.68% | 0.24% | 0.75% | pixel_match | schematic |
+| Sense inverter trip | 0.3 to 0.8 V | 1.0 V | 0.568 V | 0.680 V | 0.454 V | pixel | schematic |
+| Replica hold error against vex, sink current flowing | ±0.2% | both | -0.12 to -0.18% over the corners | | | pixel | schematic |
+| DAC worst DNL, no mismatch | 0.5 LSB | | 0.008 LSB | | | dac_linearity | extracted DAC |
+| DAC smallest major-carry step, 40 samples | 0 LSB or more | | 0.35 LSB | | | dac_monotonic | extracted DAC |
+| DAC error 120 ns after the 64 to 96 step | ±0.5 LSB | | -0.15 LSB | | -0.17 LSB | dac | extracted DAC |
 
-The replica anode 1 ns before release, printed by the column testbench, is 0.22% below vex at
-1.0 V and 0.16% below at 2.0 V (typical). Without mismatch the pixel's dead time lies 0.05%
-above the replica's ramp at the typical calibrated code (pixel_match, `--samples 0`). The pixel testbench's hit, clear, mask and unmask
-checks pass at every corner and both excess levels. The DAC legs are drawn as one device each,
-with m equal to the unit count, so they share one mismatch draw. The schematic therefore shows
-no DNL, and the matching rows see the DAC only through its common bias line, which pixel and
-replica share.
+The replica anode 1 ns before release, printed by the column testbench, is 0.23% below vex at
+1.0 V and 0.16% below at 2.0 V (typical, extracted DAC). At vex 1.0 V the pixel's dead time
+lies 1.0 to 1.5% below the replica's at the same code
+(pixel_match, no mismatch), because the pixel starts from the quenched level 24 mV below vex.
+The DAC without mismatch has an INL of 0.18 LSB (dac_linearity, typical, schematic). Over 40
+samples the 63 to 64 carry has a sigma of 0.30 LSB (dac_monotonic, schematic).
+
+The drawn DAC settles more slowly than its schematic. The dac testbench leaves -0.44 LSB 60 ns
+after the 64 to 96 step at typical and -0.58 LSB at fast_hot (extracted), against -0.03 LSB on
+the schematic, because the wiring of the steered nets loads the summing and dump diodes. The
+replica ramps between 80 and 180 ns after each trial code's edge, where the error is -0.15 to
+-0.08 LSB. In all six column runs the extracted array gave the same codes as the schematic.
+
+CROSSINGS_PLACEHOLDER
 
 ## Ports
 
@@ -108,19 +135,20 @@ replica share.
 | Path | Contents |
 | --- | --- |
 | cells/ | leaf cells as xschem schematics: pixel, dac, comparator, ladder, level_up, level_down |
+| layout/ | Magic script that draws the dac |
 | netlist/column.spice | the column above the leaf cells, with the FSM as a d_cosim instance |
 | rtl/ | calibration FSM, its Icarus testbenches, and its OpenROAD flow settings |
 | benches/ | ngspice testbenches and the bench SPAD model |
 | thorn_quench/ | dead-time extractor and column post-processing |
-| scripts/ | logic testbench, reset test and flow script, each run by signoff |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| scripts/ | logic testbench, reset test and flow script, each run by signoff; the generator of the layout picture |
+| signoff/ | sign-off configurations (column, and the drawn dac), the locked limits and the pending list |
 | tests/ | pytest tests; tests/cases holds their inputs, tests/faults the planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, the dac layout and its picture |
 
 ## Use
 
-The project needs ngspice 45 with d_cosim and ivlng, xschem, Icarus Verilog, Yosys, OpenROAD-flow-scripts,
-the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command that
+The project needs ngspice 45 with d_cosim and ivlng, xschem, Magic, Netgen, KLayout, Icarus Verilog,
+Yosys, OpenROAD-flow-scripts, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command that
 judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -133,6 +161,10 @@ Run the tests (pytest, then `signoff run` on every configuration in signoff/):
     make test
 
 `.ci/run` installs what the tests need and runs `make test` on a fresh clone.
+
+`make layout` draws the dac into build/layout/dac.gds, and `make plots` redraws its picture in
+doc/plots. `make crossings` runs the column, the dac and the comparator once at the supply,
+temperature and rppd crossings (benches/crossings.toml, outside CI).
 
 ## Run time
 
