@@ -109,7 +109,37 @@ the schematic, because the wiring of the steered nets loads the summing and dump
 replica ramps between 80 and 180 ns after each trial code's edge, where the error is -0.15 to
 -0.08 LSB. In all six column runs the extracted array gave the same codes as the schematic.
 
-CROSSINGS_PLACEHOLDER
+### Crossings
+
+`make crossings` ran the column, the dac and the comparator once at the crossings that the
+supply and temperature ranges allow, with the extracted DAC array (benches/crossings.toml,
+outside CI, 37.5 CPU-minutes). Every row held:
+
+| Figure | vex | ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V | ff, 85 C, vdd 2.97 V, vdd_logic 1.08 V |
+| --- | --- | --- | --- |
+| Mean pixel dead time (code) | 1.0 V | 99.86 ns (29) | 98.95 ns (29) |
+| | 2.0 V | 100.64 ns (85) | 100.79 ns (85) |
+| Burst frame mean dead time | 1.0 V | 98.89 ns | 98.25 ns |
+| Calibration time | both | 1459.2 ns | 1459.1 ns |
+| Latched hits, masked hits, unmask hits | 1.0 V | 20, 0, 0 | 20, 0, 0 |
+| Release-to-strobe skew | 1.0 / 2.0 V | 0.38 / 0.22 ns | 0.18 / 0.32 ns |
+| Replica anode against vex before release | 1.0 / 2.0 V | -0.19 / -0.14% | -0.27 / -0.19% |
+| Recharge current at code 0 and 127 | | 9.45 and 51.61 uA | 9.51 and 51.72 uA |
+
+The mask switch's injection at the second crossing, 0.34% of vex at vex 2.0 V in the pixel
+testbench, leaves the replica 0.19% below vex before release in the column, and the dead time
+there is 100.79 ns.
+
+The ladder and comparator ran with rppd at the opposite corner to the transistors, without
+mismatch (comparator_offset testbench):
+
+| Corner | Offset at vex 1.0 / 2.0 V | Decision delay at 1.0 / 2.0 V |
+| --- | --- | --- |
+| ss, -40 C, vdd 2.97 V, rppd bcs | 0.01 / -0.85 mV | 5.48 / 5.47 ns |
+| ff, 85 C, vdd 3.63 V, rppd wcs | 0.03 / 1.10 mV | 5.52 / 5.49 ns |
+
+The level_up testbench ran earlier at ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V with 40 samples
+(weakest pull-down against keeper 5.49), and level_up has not changed since.
 
 ## Ports
 
