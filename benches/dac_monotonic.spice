@@ -32,11 +32,11 @@ xsink drain bias 0 0 sg13_hv_nmos w=8u l=2u ng=2
 
 .control
 * a binary-weighted dac has seven distinct steps, one per carry: code 2^k - 1 to 2^k
-let codes = vector(15)
-compose codes values 0 1 1 2 3 4 7 8 15 16 31 32 63 64 127
-let current = vector(15)
+let codes = vector(14)
+compose codes values 0 1 2 3 4 7 8 15 16 31 32 63 64 127
+let current = vector(14)
 let point = 0
-while point < 15
+while point < 14
   let code = codes[point]
   let bit = 0
   let weight = 1
@@ -51,12 +51,16 @@ while point < 15
   let point = point + 1
 end
 
-let lsb_ua = (current[14] - current[0]) / 127
+let lsb_ua = (current[13] - current[0]) / 127
 let carry_lsb = vector(7)
 let carry = 0
 let weight = 1
 while carry < 7
-  let carry_lsb[carry] = (current[2 * carry + 1] - current[2 * carry]) / lsb_ua
+  let low = 2 * carry - 1
+  if carry = 0
+    let low = 0
+  end
+  let carry_lsb[carry] = (current[low + 1] - current[low]) / lsb_ua
   let step = carry_lsb[carry]
   echo "carry_lsb_$&weight = $&step"
   let weight = 2 * weight

@@ -129,9 +129,9 @@ run) gives the range and the error 60 ns after the code edge of the steps 64 to 
 ==========  ===========  =============  ==================  ==================
 Corner      Code 0 (uA)  Code 127 (uA)  64 to 96 (LSB)      0 to 64 (LSB)
 ==========  ===========  =============  ==================  ==================
-typical     9.477        51.669         -0.44               -0.15
-slow_cold   9.427        51.505         -0.33               -0.02
-fast_hot    9.525        51.822         -0.58               -0.32
+typical     9.477        51.669         -0.43               -0.13
+slow_cold   9.427        51.505         -0.32               -0.01
+fast_hot    9.525        51.822         -0.57               -0.30
 ==========  ===========  =============  ==================  ==================
 
 Both range rows hold at every corner. The settling is slower than the schematic's (-0.03 LSB

@@ -97,7 +97,7 @@ and the other blocks as schematics, and the rest from schematic runs.
        gate line with a branch of its own.
      - dac testbench: on the schematic every step of the search is within 0.064 LSB 60 ns
        after the edge at all three corners. On the drawn array the 64 to 96 step leaves
-       -0.44 LSB at 60 ns and -0.15 LSB at 120 ns (typical), because the wiring of the
+       -0.43 LSB at 60 ns and -0.15 LSB at 120 ns (typical), because the wiring of the
        steered nets loads the summing and dump diodes; the dac_settling row holds the error
        at 120 ns within 0.5 LSB, and the column chose the same codes as on the schematic
    * - R1

@@ -78,6 +78,12 @@ sense threshold: the truncation error control accepted a step in which every hit
 settled into the wrong state, although no input of the latch had moved. trtol stays at the
 value that ngspice chooses.
 
+ngspice uses Sparse 1.3 unless KLU is named. On the typical column run at vex 1.0 V KLU took
+680 CPU-seconds against 810 for Sparse with every figure identical, so the column
+configuration names it (no testbench there runs .noise, which KLU breaks). With KLU, the DAC's
+units split and the drawn array simulated extracted, the column runs take 8.5 to 9.8
+CPU-minutes each, 587 s at the slowest (slow_cold, vex 1.0 V).
+
 DAC range short of 50 uA
 ------------------------
 
@@ -178,7 +184,7 @@ testbench then left 3.3 LSB of error 60 ns after the 64 to 96 step (typical, ext
 0.03 LSB on the schematic. The iref gate strips are now joined in Metal1 under a grounded Metal3
 sheet, the output stubs run in Metal4 above it, and the Metal5 tracks and Metal4 buses are
 spread apart. Grounded shields between the tracks were tried and gave 1.46 LSB, because they
-load the summing and dump diodes more than they take off the coupling. The error is now -0.44
+load the summing and dump diodes more than they take off the coupling. The error is now -0.43
 LSB at 60 ns and -0.15 LSB at 120 ns (typical, extracted). With the steered nets' wiring
 capacitors taken out of the extracted netlist it is -0.04 LSB, so what remains is that wiring's
 load on the two diodes. The six column runs on the extracted array chose the same codes as the

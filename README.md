@@ -47,8 +47,9 @@ Each figure below names the testbench and corner that made it and says what it w
 from. Column figures come from the column testbench with the extracted DAC array, the other
 blocks as schematics and the FSM through d_cosim, without mismatch (`signoff sim
 signoff/column.toml column --corner C --at vex=V --samples 0`, one run a corner and excess
-level). Matching figures come from 40 fixed-seed mismatch samples at typical on the schematic,
-DAC figures from signoff/dac.toml on the extracted array, and logic figures from the logic
+level). Matching figures come from 40 fixed-seed mismatch samples at typical in the CI run of
+`.ci/run` on a fresh clone, with the extracted DAC array and the other blocks as schematics. DAC
+figures come from signoff/dac.toml on the extracted array, and logic figures from the logic
 scripts.
 
 | Row | Limit | vex | typical | slow_cold | fast_hot | Testbench | From |
@@ -62,7 +63,7 @@ scripts.
 | Hits from the masked pixel | 0 | 1.0 V | 0 | 0 | 0 | column | extracted DAC |
 | Static power, all eight pixels masked | 400 uW (typical) | 1.0 V | 187 uW | | | column | extracted DAC |
 | | | 2.0 V | 249 uW | | | column | extracted DAC |
-| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.37% | | | pixel_match | schematic |
+| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.61% | | | pixel_match | extracted DAC |
 | Comparator offset sigma at the tap | 10 mV | 1.0 V | 5.03 mV | | | comparator_offset | schematic |
 | | | 2.0 V | 4.39 mV | | | comparator_offset | schematic |
 | Recharge current at code 0 | 10 uA at most | | 9.48 uA | 9.43 uA | 9.53 uA | dac | extracted DAC |
@@ -89,12 +90,12 @@ The project's own rows:
 | Release-to-strobe skew, less five cycles | ±0.5 ns | 1.0 V | 0.38 ns | 0.39 ns | 0.37 ns | column | extracted DAC |
 | | | 2.0 V | 0.06 ns | 0.05 ns | 0.36 ns | column | extracted DAC |
 | Hits from seven pixels unmasked mid-frame | 0 | both | 0 | 0 | 0 | column | extracted DAC |
-| Pixel against replica at the calibrated code, no mismatch | -0.25 to 1.2% | 2.0 V | 0.68% | 0.24% | 0.75% | pixel_match | schematic |
+| Pixel against replica at the calibrated code, no mismatch | -0.25 to 1.2% | 2.0 V | 0.68% | 0.24% | 0.75% | pixel_match | extracted DAC |
 | Sense inverter trip | 0.3 to 0.8 V | 1.0 V | 0.568 V | 0.680 V | 0.454 V | pixel | schematic |
 | Replica hold error against vex, sink current flowing | ±0.2% | both | -0.12 to -0.18% over the corners | | | pixel | schematic |
 | DAC worst DNL, no mismatch | 0.5 LSB | | 0.008 LSB | | | dac_linearity | extracted DAC |
 | DAC smallest major-carry step, 40 samples | 0 LSB or more | | 0.35 LSB | | | dac_monotonic | extracted DAC |
-| DAC error 120 ns after the 64 to 96 step | ±0.5 LSB | | -0.15 LSB | | -0.17 LSB | dac | extracted DAC |
+| DAC error 120 ns after the 64 to 96 step | ±0.5 LSB | | -0.15 LSB | -0.13 LSB | -0.17 LSB | dac | extracted DAC |
 
 The replica anode 1 ns before release, printed by the column testbench, is 0.23% below vex at
 1.0 V and 0.16% below at 2.0 V (typical, extracted DAC). At vex 1.0 V the pixel's dead time
@@ -103,8 +104,8 @@ lies 1.0 to 1.5% below the replica's at the same code
 The DAC without mismatch has an INL of 0.18 LSB (dac_linearity, typical, schematic). Over 40
 samples the 63 to 64 carry has a sigma of 0.30 LSB (dac_monotonic, schematic).
 
-The drawn DAC settles more slowly than its schematic. The dac testbench leaves -0.44 LSB 60 ns
-after the 64 to 96 step at typical and -0.58 LSB at fast_hot (extracted), against -0.03 LSB on
+The drawn DAC settles more slowly than its schematic. The dac testbench leaves -0.43 LSB 60 ns
+after the 64 to 96 step at typical and -0.57 LSB at fast_hot (extracted), against -0.03 LSB on
 the schematic, because the wiring of the steered nets loads the summing and dump diodes. The
 replica ramps between 80 and 180 ns after each trial code's edge, where the error is -0.15 to
 -0.08 LSB. In all six column runs the extracted array gave the same codes as the schematic.
@@ -198,17 +199,20 @@ temperature and rppd crossings (benches/crossings.toml, outside CI).
 
 ## Run time
 
-CPU time of one column run (one thread, read from the runs above with /usr/bin/time):
+CPU time of one column run with the extracted DAC array (one thread, KLU, read with
+/usr/bin/time from the runs in the results table):
 
 | Corner | vex 1.0 V (3.5 us) | vex 2.0 V (3.1 us) |
 | --- | --- | --- |
-| typical | 10.7 min | 9.6 min |
-| slow_cold | 17.9 min | 16.1 min |
-| fast_hot | 10.7 min | 9.4 min |
+| typical | 9.7 min | 8.7 min |
+| slow_cold | 9.8 min | 8.6 min |
+| fast_hot | 9.5 min | 8.5 min |
 
-Every column run is over the plan's budget of 5 CPU-minutes at vex 1.0 V (doc/failures.rst
-gives the cause). The six column runs take about 74 CPU-minutes. The other testbenches add
-about 27 CPU-minutes for the comparator offset (80 samples), 15 for pixel_match (40 samples),
-3 for the pixel testbench, 2.5 for the flow and 2 for the planted faults. The CI run on a fresh
-clone (`.ci/run`, 8 cores) took 117 CPU-minutes and 19 minutes, within the 150 CPU-minutes
-budgeted; on 2 cores that is about an hour.
+The slowest column run is within two thirds of its 30-minute limit. The CI run of `.ci/run` on a
+fresh clone with an empty HOME took 140 CPU-minutes and 22 minutes on 8 cores. Its testbench
+runs, read from the run folders, took 55 CPU-minutes for the six column runs, 24 for pixel_match
+(43 runs), 22 for dac_monotonic (40 samples on the extracted array), 18 for comparator_offset
+(80 samples), 14 for the dac testbench at three corners, 3.6 for dac_linearity and 1.4 for the
+pixel testbench. The flow took about 4.5 CPU-minutes. Since that run the dac testbench's step
+is capped at 2 ns rather than 1 ns, which moves its 60 ns errors by 0.02 LSB at most, and
+dac_monotonic no longer solves code 1 twice. Together these save about 7 CPU-minutes.
