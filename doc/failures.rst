@@ -104,10 +104,14 @@ cascode are now instances of their own (xschem vector instances such as MU6[63:0
 fixed-seed samples at typical the smallest major-carry step is 0.36 LSB and the 63 to 64
 carry has a sigma of 0.30 LSB (dac_monotonic testbench, schematic).
 
-The full 128-code DC sweep needs dynamic gmin stepping at nearly every code with the kit's
-devices, with the old DAC as well, and takes about 2.3 CPU-minutes with the split units. It is
-therefore run without mismatch, and the 40 samples measure the seven major carries alone,
-which are the only distinct steps of a binary-weighted DAC.
+A .dc sweep over the 128 codes needed dynamic gmin stepping at nearly every code with the kit's
+devices, with the old DAC as well, and took about 2.3 CPU-minutes with the split units, as did
+a separate operating point for each code. With a .nodeset near the typical operating point on
+the DAC's seven bias nodes, every operating point converges without gmin stepping and gives the
+same currents: all 128 codes take 122 s and the 14 codes of the major carries 8 s on the
+extracted array (typical). The full 128 codes are still run without mismatch, and the 40
+samples measure the seven major carries alone, which are the only distinct steps of a
+binary-weighted DAC.
 
 Kit cells by absolute path
 --------------------------

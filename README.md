@@ -214,5 +214,6 @@ runs, read from the run folders, took 55 CPU-minutes for the six column runs, 24
 (43 runs), 22 for dac_monotonic (40 samples on the extracted array), 18 for comparator_offset
 (80 samples), 14 for the dac testbench at three corners, 3.6 for dac_linearity and 1.4 for the
 pixel testbench. The flow took about 4.5 CPU-minutes. Since that run the dac testbench's step
-is capped at 2 ns rather than 1 ns, which moves its 60 ns errors by 0.02 LSB at most, and
-dac_monotonic no longer solves code 1 twice. Together these save about 7 CPU-minutes.
+is capped at 2 ns rather than 1 ns, which moves its 60 ns errors by 0.02 LSB at most, and the
+operating points of dac_linearity and dac_monotonic start from a .nodeset that spares each its
+gmin stepping (122 s and 8 s a run on the extracted array, typical, with the same figures).
