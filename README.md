@@ -209,11 +209,11 @@ CPU time of one column run with the extracted DAC array (one thread, KLU, read w
 | fast_hot | 9.5 min | 8.5 min |
 
 The slowest column run is within two thirds of its 30-minute limit. The CI run of `.ci/run` on a
-fresh clone with an empty HOME took 140 CPU-minutes and 22 minutes on 8 cores. Its testbench
-runs, read from the run folders, took 55 CPU-minutes for the six column runs, 24 for pixel_match
-(43 runs), 22 for dac_monotonic (40 samples on the extracted array), 18 for comparator_offset
-(80 samples), 14 for the dac testbench at three corners, 3.6 for dac_linearity and 1.4 for the
-pixel testbench. The flow took about 4.5 CPU-minutes. Since that run the dac testbench's step
-is capped at 2 ns rather than 1 ns, which moves its 60 ns errors by 0.02 LSB at most, and the
-operating points of dac_linearity and dac_monotonic start from a .nodeset that spares each its
-gmin stepping (122 s and 8 s a run on the extracted array, typical, with the same figures).
+fresh clone with an empty HOME took 119 CPU-minutes and 19 minutes on 8 cores. Its one-thread testbench
+runs took (wall time of each, read from the run folders) 60 minutes for the six column runs, 26 for pixel_match
+(43 runs), 14 for comparator_offset (80 samples), 7.8 for the dac testbench at three corners,
+5.5 for dac_monotonic (40 samples on the extracted array), 2.2 for dac_linearity, 1.6 for the
+pixel testbench and 0.6 for the planted faults. The flow took about 4.5 CPU-minutes. CPU time of
+the same runs varied by up to a fifth between CI runs on this machine. The operating points of
+dac_linearity and dac_monotonic start from a .nodeset that spares each its gmin stepping (122 s
+and 8 s a run on the extracted array, typical).
