@@ -14,6 +14,7 @@ cclk_b clk_b 0 10f
 xladder vex 0 tap ladder
 
 * ramp across the tap, 1 mV a strobe
+* the ladder's tap ratio (76.2 um of 388.2 um), which only centres the ramp and must follow the ladder
 .param tap_ratio=0.1963
 vramp ramp 0 pwl(0 {tap_ratio*vex-0.016} 0.1u {tap_ratio*vex-0.016} 0.74u {tap_ratio*vex+0.016})
 * replica anode, fed through the Thevenin resistance of the tap so the kickback is alike on both inputs

@@ -68,7 +68,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=p44 lab=mid_base[27:0]}
 C {lab_pin.sym} 880 0 0 1 {name=p45 lab=iref}
 C {lab_pin.sym} 920 30 0 1 {name=p46 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=p47 lab=vss}
-T {unit: 0.5u x 8u in moderate inversion (Vov near 0.2 V) for matching; base leg of 28 units sets code 0 near 9.3 uA} 960 -20 0 0 0.2 0.2 {}
+T {unit: 0.5u x 8u in moderate inversion (Vov near 0.2 V) for matching; base leg of 28 units sets code 0 near 9.5 uA} 960 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -300 0 0 {name=M10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=p48 lab=sum}
 C {lab_pin.sym} 1580 -300 0 1 {name=p49 lab=code0}

@@ -127,8 +127,8 @@ outside CI, 37.5 CPU-minutes). Every row held:
 | Replica anode against vex before release | 1.0 / 2.0 V | -0.19 / -0.14% | -0.27 / -0.19% |
 | Recharge current at code 0 and 127 | | 9.45 and 51.61 uA | 9.51 and 51.72 uA |
 
-The mask switch's injection at the second crossing, 0.34% of vex at vex 2.0 V in the pixel
-testbench, leaves the replica 0.19% below vex before release in the column, and the dead time
+The mask switch's injection at the second crossing, 0.34% of vex at vex 2.0 V in an earlier
+run of the pixel testbench there (schematic), leaves the replica 0.19% below vex before release in the column, and the dead time
 there is 100.79 ns.
 
 The ladder and comparator ran with rppd at the opposite corner to the transistors, without
