@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells rtl layout plots test signoff crossings clean
+.PHONY: all cells rtl layout plots sweep test signoff crossings seeds clean
 
 all: cells rtl layout
 
@@ -52,12 +52,20 @@ build/layout/dac.gds: layout/dac.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl > build/layout/dac.log 2>&1 </dev/null
 	@if grep -q 'Error' build/layout/dac.log || ! test -s $@; then cat build/layout/dac.log; rm -f $@; exit 1; fi
 
-# the committed picture of the drawn array, tinted by leg
-plots: doc/plots/dac_array.png
+# the datasheet's plots, from a signoff run of the column configuration and the excess-bias sweep
+PLOT_RUNS ?= build/signoff/column
+PLOT_SWEEP ?= build/sweep
 
-doc/plots/dac_array.png: build/layout/dac.gds scripts/dac_array_png.py layout/dac.tcl
+plots: build/layout/dac.gds
+	python3 -m pip install -q matplotlib
 	@mkdir -p doc/plots
-	klayout -zz -r scripts/dac_array_png.py -rd gds=build/layout/dac.gds -rd png=$@
+	klayout -zz -r scripts/dac_array_png.py -rd gds=build/layout/dac.gds -rd png=build/layout/dac_array_raw.png
+	python3 scripts/dac_array_plot.py build/layout/dac_array_raw.png doc/plots/dac_array.png
+	python3 scripts/datasheet_plots.py --runs $(PLOT_RUNS) --sweep $(PLOT_SWEEP) --out doc/plots
+
+# the model testbench between the two excess levels, once outside CI, for the dead-time plot
+sweep: all
+	signoff sim signoff/column.toml model --at vex=1.25,1.5,1.75 -j 8 --out build/sweep
 
 clean:
 	rm -rf build
@@ -65,3 +73,7 @@ clean:
 # supply, temperature and rppd crossings, once outside CI; the README keeps the figures
 crossings: all
 	signoff sim benches/crossings.toml column dac comparator_offset -j 4 --out build/crossings
+
+# the column under eight fixed mismatch seeds at typical, both excess levels; the README keeps every sample
+seeds: all
+	signoff sim benches/seeds.toml column --corner typical -j 8 --out build/seeds

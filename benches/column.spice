@@ -109,7 +109,7 @@ ccode6 code6 0 5f
 + v(hit0) v(hit1) v(hit2) v(hit3) v(hit4) v(hit5) v(hit6) v(hit7)
 + v(trig0) v(trig1) v(trig2) v(trig3) v(trig4) v(trig5) v(trig6) v(trig7)
 + v(anode0) v(anode1) v(anode2) v(anode3) v(anode4) v(anode5) v(anode6) v(anode7) v(anode_replica)
-+ v(xcolumn.charge_hv) v(xcolumn.clock_hv) i(vdd) i(vlogic) i(vex)
++ v(xcolumn.xcore.charge_hv) v(xcolumn.xcore.clock_hv) i(vdd) i(vlogic) i(vex)
 .tran 0.1n {tstop} 0 5n
 
 * calibration
@@ -130,7 +130,7 @@ option numdgt=9
 run
 wrdata column_waves.txt v(trig0) v(trig1) v(trig2) v(trig3) v(trig4) v(trig5) v(trig6) v(trig7)
 + v(anode0) v(anode1) v(anode2) v(anode3) v(anode4) v(anode5) v(anode6) v(anode7) v(anode_replica)
-+ v(xcolumn.charge_hv) v(xcolumn.clock_hv)
++ v(xcolumn.xcore.charge_hv) v(xcolumn.xcore.clock_hv)
 
 let threshold = 0.6
 

@@ -10,6 +10,9 @@ cj cathode anode 2p
 * avalanche branch, 200 ohm with the switch
 s1 cathode branch control 0 latch
 d1 branch series ideal
+* 1 fF gives the node between the open switch and the diode a charge of its own; without it a step
+* near the end of an anode ramp could fail with timestep too small
+cbranch branch series 1f
 r1 series sense 199
 vsense sense anode 0
 

@@ -209,3 +209,30 @@ The kit's deck found these in the first drawn versions, each mended in the scrip
 * a notch in the inverter gate strap and the wide-line spacing between the mid-node bar and the
   iref line (M1.b, M1.e)
 * 0.005 um of Metal1 enclosure missing at the stack sites' via (V1.c)
+
+Bench SPAD stalled in mismatch runs
+-----------------------------------
+
+Two of the sixteen column runs with eight fixed mismatch seeds (``make seeds``, typical, seed 6
+at vex 1.0 V and seed 1 at 2.0 V) stopped with "timestep too small" in the bench SPAD's one-way
+diode, about 90 to 120 ns after the pixels were unmasked, while their anodes ran down from vex.
+The node between the open avalanche switch (10 Gohm) and the steep diode had no charge of its
+own, so its voltage was an algebraic loop through an exponential with a 0.26 mV slope. A 1 fF
+capacitor across the diode gives it a state, and both runs then finished (20 latched hits). On
+the seed-6 run the lone-pixel mean dead time moved by 0.005% between the two mends tried, the
+capacitor and a 1 Tohm shunt on every node.
+
+Shortened column over its time budget
+-------------------------------------
+
+The model testbench simulates the calibration with the FSM through d_cosim and then one lone
+pixel at every corner and excess level. With the column's eight pixel slices it took 383 s of
+CPU at typical, vex 1.0 V, and with the one slice that fires 245 s (the lone dead time moved by
+0.16%, 99.76 against 99.92 ns in these trial runs). The calibration alone needs about 8,800 time
+points, and each costs about 27 ms, three quarters of it in the 720 devices of the extracted DAC
+(126 s with its schematic in the same trial). Three changes of the solver's settings were tried
+and recorded: clock edges of 1 ns and a 10 ns step limit (8,458 against 8,794 time points, 0.08%
+on the dead time), itl4 of 40, and a Gear order of 4 (both 8,770 time points, no change). About
+a third of the time points follow the 50 MHz clock's edges, which the bench must feed to the
+FSM through a real source. The model testbench therefore needs about 6 CPU-minutes a corner and
+excess level, against the 4 that its 25-minute share of CI allows.

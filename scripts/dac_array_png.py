@@ -1,6 +1,8 @@
-# Generates doc/plots/dac_array.png: the drawn dac cell, each array site tinted by the leg that owns it.
-# Run through KLayout: klayout -zz -r scripts/dac_array_png.py -rd gds=build/layout/dac.gds -rd png=doc/plots/dac_array.png
+# Generates the raw picture of the drawn dac cell, each array site tinted by the leg that owns it, and
+# the visible box in um beside it; scripts/dac_array_plot.py adds the axes and legend of doc/plots/dac_array.png.
+# Run through KLayout: klayout -zz -r scripts/dac_array_png.py -rd gds=build/layout/dac.gds -rd png=build/layout/dac_array_raw.png
 # The placement map and the site pitch are read from layout/dac.tcl, so the tint follows the script that drew the cell.
+import json
 import re
 
 import pya
@@ -46,4 +48,8 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1400, 560)  # noqa: F821
+box = top.dbbox().enlarged(2.0, 2.0)
+width = 1400
+view.save_image_with_options(png, width, round(width * box.height() / box.width()), 0, 0, 0, box, False)  # noqa: F821
+with open(png.replace(".png", ".json"), "w") as handle:  # noqa: F821
+    json.dump({"left": box.left, "right": box.right, "bottom": box.bottom, "top": box.top, "colours": colours}, handle)

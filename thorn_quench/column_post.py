@@ -92,7 +92,7 @@ def main(argv=None):
 
     try:
         columns = read_waveforms(waves)
-        for name in ["v(anode_replica)", "v(xcolumn.charge_hv)", "v(xcolumn.clock_hv)"]:
+        for name in ["v(anode_replica)", "v(xcolumn.xcore.charge_hv)", "v(xcolumn.xcore.clock_hv)"]:
             if name not in columns:
                 raise WaveformError(f"no column {name!r} in {waves}")
         time = columns["time"]
@@ -109,8 +109,8 @@ def main(argv=None):
             figures[f"{label}_mean_ns"] = mean * 1e9
             figures[f"{label}_worst_ns"] = worst * 1e9
 
-        release = columns["v(xcolumn.charge_hv)"]
-        skews = release_skews(time, release, columns["v(xcolumn.clock_hv)"], vdd / 2,
+        release = columns["v(xcolumn.xcore.charge_hv)"]
+        skews = release_skews(time, release, columns["v(xcolumn.xcore.clock_hv)"], vdd / 2,
                               arguments.strobe_delay)
         figures["release_skew_ns"] = max(skews, key=abs) * 1e9
         levels = start_levels(time, release, columns["v(anode_replica)"], vdd / 2, 1e-9)

@@ -54,8 +54,8 @@ def main():
         clock += [(strobe - 0.05, VDD), (strobe + 0.05, 0.0), (strobe + 9.9, 0.0), (strobe + 10.0, VDD)]
         replica += [(moment - 19.0, VEX - drop), (moment - 0.5, VEX - drop), (moment + 80.0, 0.0)]
     waves["v(anode_replica)"] = replica + [(1400.0, 0.0)]
-    waves["v(xcolumn.charge_hv)"] = release + [(1400.0, 0.0)]
-    waves["v(xcolumn.clock_hv)"] = clock + [(1400.0, VDD)]
+    waves["v(xcolumn.xcore.charge_hv)"] = release + [(1400.0, 0.0)]
+    waves["v(xcolumn.xcore.clock_hv)"] = clock + [(1400.0, VDD)]
 
     times = sorted({t for points in waves.values() for t, _ in points})
     names = list(waves)
