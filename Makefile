@@ -65,7 +65,7 @@ plots: build/layout/dac.gds
 
 # the model testbench between the two excess levels, once outside CI, for the dead-time plot
 sweep: all
-	signoff sim signoff/column.toml model --at vex=1.25,1.5,1.75 -j 8 --out build/sweep
+	signoff sim signoff/column.toml model --at vex=1.5 -j 3 --out build/sweep
 
 clean:
 	rm -rf build

@@ -62,14 +62,18 @@ and the other blocks as schematics, and the rest from schematic runs.
      - breaks CI
      - The 20-hit sequence runs at vex 1.0 V only, the 2.0 V run ends after the lone-pixel
        frames, and faults aim at short testbenches.
-     - CPU time of each run, read from its log and recorded in the README
+     - CPU time of each run, read from its log and recorded in the README. The model runs
+       a shortened column with one pixel slice, 6 CPU-minutes a corner and excess level, and
+       the CI run took 184 CPU-minutes and 34 minutes on 8 cores (doc/failures.rst)
    * - DR6
      - Vex 1.0 V, comparator offset at +1 sigma of the first plan (6.7 mV): every pixel
        moves 0.84%, which on top of the systematic terms misses 5%.
      - costs yield
      - Signed budget with random terms apart; input pair of 8 um2 per side.
      - comparator_offset row (sigma 5.0 mV at vex 1.0 V and 4.4 mV at 2.0 V, 40 samples);
-       the model's calibration yield is not built yet
+       the model's calibration yield with offset sigma 3.3 to 5.0 mV from 16 comparators:
+       99.87% or more of 10,000 columns within 95 to 105 ns at every corner (model_yield
+       row at typical)
    * - DR7
      - A masked pixel at vex 1.0 V unmasked mid-frame without an avalanche. Its anode
        falls through the sense threshold while the mask that gated the set path has

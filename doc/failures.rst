@@ -235,4 +235,8 @@ and recorded: clock edges of 1 ns and a 10 ns step limit (8,458 against 8,794 ti
 on the dead time), itl4 of 40, and a Gear order of 4 (both 8,770 time points, no change). About
 a third of the time points follow the 50 MHz clock's edges, which the bench must feed to the
 FSM through a real source. The model testbench therefore needs about 6 CPU-minutes a corner and
-excess level, against the 4 that its 25-minute share of CI allows.
+excess level, against the 4 that its 25-minute share of CI allows. In the CI run its six runs
+took 38 CPU-minutes, and the whole of ``.ci/run`` 184 CPU-minutes against 150 (34 minutes on 8
+cores, so about 92 on 2). Not tried yet: fewer pixel_match runs cannot be had, because its 40
+samples are the specification's, but its seven masked pixels and the 120 ns before the pixel
+fires cost about a third of each run.

@@ -57,8 +57,7 @@ def limits(axis, horizontal=True):
 
 
 def save(figure, path):
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    figure.savefig(path, dpi=100, bbox_inches="tight")
     plt.close(figure)
     print(f"wrote {path}")
 
@@ -85,12 +84,16 @@ def dead_time_plot(values, folders, out):
     axis.set_xlabel("excess bias vex (V)")
     axis.set_ylabel("dead time (ns)")
     axis.set_ylim(93, 107)
-    axis.legend(fontsize=6, ncol=3, loc="upper center")
+    axis.legend(fontsize=6, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.18))
     save(figure, out / "dead_time_vs_excess.png")
 
 
+def waveforms(path):
+    return {name: np.asarray(values) for name, values in read_waveforms(path).items()}
+
+
 def calibration_plot(waves, vex, out):
-    columns = read_waveforms(waves)
+    columns = waveforms(waves)
     time = columns["time"] * 1e9
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], 4.4), sharex=True,
                                           gridspec_kw={"height_ratios": [3, 1]})
@@ -109,7 +112,7 @@ def calibration_plot(waves, vex, out):
 
 
 def recharge_plot(waves, vex, out):
-    columns = read_waveforms(waves)
+    columns = waveforms(waves)
     time = columns["time"] * 1e9
     trigger = columns["v(trigger)"]
     start = time[np.argmax(trigger > 0.5)]
@@ -163,10 +166,10 @@ def count_loss_plot(folders, out):
     built = column_model.load(folder / "parameters.json")
     dead_time = column_model.nominal(built).dead_time
     pixels = column_model.monte_carlo(built, 1000, 1).dead_times
-    rates = np.logspace(4, 8, 13)
+    rates = np.logspace(5, 8, 10)
     single, column = [], []
     for rate in rates:
-        frames = int(np.ceil(200000 * (1 + rate * dead_time) / (rate * column_model.FRAME)))
+        frames = int(np.ceil(column_model.EVENTS * (1 + rate * dead_time) / (rate * column_model.FRAME)))
         single.append(column_model.count_loss(rate, dead_time, frames=frames) * 100)
         column.append(column_model.column_count_loss(rate, pixels, frames=max(1, frames // pixels.size)) * 100)
     figure, axis = plt.subplots(figsize=SIZE)

@@ -1,0 +1,366 @@
+thorn-quench datasheet
+======================
+
+thorn-quench is a quench, recharge and hit-latch column for the SPAD pixels of a digital SiPM in
+IHP SG13G2. It serves eight pixels. Each pixel senses its SPAD anode with a skewed inverter,
+latches the hit and recharges the anode with a single NMOS current sink, so the sink current
+sets the dead time, which runs from the avalanche until the anode is back at 20% of the excess
+bias. The column calibrates that current against a ninth, replica pixel every time it leaves
+reset, at the excess bias then in use, and so holds the dead time at 100 ns within 5% over
+process, supply, temperature and excess bias.
+
+Operation
+---------
+
+A 7-bit binary-weighted current DAC, fed by a 2.5 uA reference, sets the sink current of all
+nine pixels through one bias line (9.4 to 51.8 uA over the code range). The replica is the
+ninth instance of the pixel cell with its SPAD kept dark. During calibration its mask switch
+charges the replica anode to the full excess bias for one clock cycle and then releases it, and
+the replica's sink ramps the anode down. Five clock cycles (100 ns) after the release, a
+PMOS-input StrongARM comparator decides whether the replica anode is still above the tap of an
+rppd ladder across the excess bias. A successive-approximation FSM keeps the trial bit if it
+is, so the search ends at the largest code whose replica ramp still outlasts 100 ns. Because
+pixels and replica share the bias line and the pixel cell, that code gives every pixel the
+same ramp.
+
+::
+
+    iref ─> DAC (7 bit) ─> 1:2 PMOS mirror ─> master diode ──────────────── bias ─┬────────┐
+                                                                                   │        │
+    anode[7:0] ──────── pixel x8: sink · sense inverter · hit flip-flop · mask ────┘        │
+    anode_replica ───── replica pixel (hold = charge) ───── inp ─┐                          │
+    vex ── rppd ladder ── tap ───────────────────────────── inn ─┴─ StrongARM ──┐  sink ───┘
+                                                                                 │
+    clk, rst_n ─> calibration FSM <─── level_down <──────────────────────────────┘
+                  code, charge, strobe, hold ─> level_up (1.2 V to 3.3 V) ─> DAC, replica, pixels
+    clear, mask[7:0] ─> level_up ─> pixels          pixels ─> level_down ─> hit[7:0]
+
+Ports
+-----
+
+===============================  =========  ============  ==================================================
+Port                             Direction  Level         Use
+===============================  =========  ============  ==================================================
+vdd                              supply     3.3 V ±10%    sg13_hv circuits
+vdd_logic                        supply     1.2 V ±10%    FSM, level-shifter inputs, level_down
+vss                              supply     0 V           ground and substrate
+vex                              supply     1.0 to 2.0 V  excess bias for the mask switches and the ladder
+iref                             input      2.5 uA        reference current into the DAC
+anode0 to anode7, anode_replica  analog     0 to vex      SPAD anodes, cathodes at breakdown plus vex
+clk                              input      1.2 V         50 MHz clock
+rst_n                            input      1.2 V         reset, active low, calibration starts at its release
+clear                            input      1.2 V         clears the hit flip-flops at the end of a frame
+mask0 to mask7                   input      1.2 V         1 masks a pixel and switches its sink off
+hit0 to hit7                     output     1.2 V         latched hits
+done                             output     1.2 V         calibration finished, code held
+saturated                        output     1.2 V         calibration ended at code 0 or 127
+code0 to code6                   output     1.2 V         calibrated code, for test
+===============================  =========  ============  ==================================================
+
+Calibration sequence
+--------------------
+
+The FSM synchronises the release of rst_n over two clock edges, then spends ten cycles (200 ns)
+on each bit, MSB first:
+
+======  =========================================================================
+Phase   Action
+======  =========================================================================
+0       trial bit set, DAC settles
+3       charge asserted: the replica anode is pulled to vex
+4       charge released on the rising edge: the replica ramp starts
+9       strobe, exactly five cycles after the release; the comparator decides
+9 end   decision read into the bit; the next bit is set
+======  =========================================================================
+
+The comparator clock is gated to one strobe per bit, so no idle strobe kicks the replica during
+its ramp, and it stays stopped once done is asserted. Pixels are held at vex while the search
+runs (hold = mask or busy). The calibration takes 1459.1 to 1459.2 ns after the release of
+rst_n at every corner (column testbench, extracted DAC). Calibration runs once per reset, so a
+change of vex or temperature calls for a reset.
+
+Electrical characteristics
+--------------------------
+
+Figures come from the CI run of ``.ci/run`` on a fresh clone of the commit that adds the model,
+unless a row names another run. Column, pixel and matching figures are simulated with the extracted
+DAC array and the other blocks from their schematics, with the FSM through d_cosim. Corners are
+typical (tt, 27 C, 3.3 V, 1.2 V), slow_cold (ss, -40 C, 2.97 V, 1.08 V, rppd and MIM at wcs) and
+fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners, typ is typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 6 30
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - From (testbench)
+   * - Mean pixel dead time after calibration (limit 95 to 105)
+     - vex 1.0 V
+     - 99.63
+     - 99.81
+     - 99.81
+     - ns
+     - extracted DAC (column)
+   * -
+     - vex 2.0 V
+     - 100.54
+     - 101.77
+     - 101.77
+     - ns
+     - extracted DAC (column)
+   * - Calibrated code
+     - vex 1.0 / 2.0 V
+     - 29 / 84
+     - 29 / 84
+     - 29 / 85
+     -
+     - extracted DAC (column)
+   * - Mean dead time under mismatch, eight seeds
+     - typical, vex 1.0 V
+     - 96.78
+     - 99.00
+     - 100.83
+     - ns
+     - extracted DAC (``make seeds``, outside CI)
+   * -
+     - typical, vex 2.0 V
+     - 99.92
+     - 101.04
+     - 102.46
+     - ns
+     - extracted DAC (``make seeds``, outside CI)
+   * - Pixel dead-time sigma against the replica (limit 4, stretch 2)
+     - typical, vex 1.0 V, 40 samples
+     -
+     - 1.60
+     -
+     - %
+     - extracted DAC (pixel_match)
+   * - Comparator offset sigma at the tap (limit 10)
+     - typical, 40 samples, vex 2.0 / 1.0 V
+     - 4.39
+     -
+     - 5.03
+     - mV
+     - schematic (comparator_offset)
+   * - Calibration time after reset release (limit 3000, stretch 2000)
+     - every corner, both vex
+     - 1459.1
+     - 1459.1
+     - 1459.2
+     - ns
+     - extracted DAC (column)
+   * - Latched hits from 20 avalanches (exactly 20)
+     - vex 1.0 V
+     - 20
+     - 20
+     - 20
+     -
+     - extracted DAC (column)
+   * - Hits from the masked pixel (none)
+     - vex 1.0 V
+     - 0
+     - 0
+     - 0
+     -
+     - extracted DAC (column)
+   * - Static power, no hits, ladder and reference included (limit 400)
+     - typical, vex 1.0 / 2.0 V
+     - 187
+     -
+     - 249
+     - uW
+     - extracted DAC (column)
+   * - FSM power, clock running
+     - typical library, 1.2 V
+     -
+     - 79
+     -
+     - uW
+     - routed FSM (logic_flow)
+   * - Model against transistors on calibrated dead time (limit 3)
+     - every corner, both vex
+     - 0.07
+     - 0.32 / 0.23
+     - 0.94
+     - %
+     - model and extracted DAC (model)
+   * - Model columns with the mean dead time in 95 to 105 ns (row: 99.7 at typical)
+     - every corner, both vex
+     - 99.87
+     - 99.92 / 99.98
+     - 100.00
+     - %
+     - model (model, model_yield)
+   * - Single pixels in 95 to 105 ns
+     - every corner, both vex
+     - 99.09
+     - 99.39 / 99.56
+     - 99.90
+     - %
+     - model (model)
+   * - Sigma of the column mean dead time
+     - vex 1.0 V
+     - 1.37
+     - 1.40
+     - 1.43
+     - %
+     - model (model)
+   * -
+     - vex 2.0 V
+     - 0.90
+     - 0.96
+     - 1.04
+     - %
+     - model (model)
+   * - Recharge current, code 0 (limit 10 at most)
+     -
+     - 9.43
+     - 9.48
+     - 9.52
+     - uA
+     - extracted DAC (dac)
+   * - Recharge current, code 127 (limit 50 at least)
+     -
+     - 51.50
+     - 51.67
+     - 51.82
+     - uA
+     - extracted DAC (dac)
+   * - DAC worst DNL, no mismatch
+     - typical
+     -
+     - 0.008
+     -
+     - LSB
+     - extracted DAC (dac_linearity)
+   * - DAC error 120 ns after the 64 to 96 step
+     -
+     - -0.17
+     - -0.15
+     - -0.13
+     - LSB
+     - extracted DAC (dac)
+   * - Comparator input-referred noise, an estimate from .noise
+     - every corner, both vex
+     - 0.40
+     - 0.45
+     - 0.50
+     - mV rms
+     - schematic (comparator_noise in model)
+   * - Burst frame mean dead time, seven pixels within 1 ns
+     - vex 1.0 V
+     - 98.58
+     - 98.61
+     - 98.67
+     - ns
+     - extracted DAC (column)
+   * - Release-to-strobe skew, less five cycles (limit 0.5)
+     - both vex
+     - 0.05
+     - 0.38 / 0.06
+     - 0.39
+     - ns
+     - extracted DAC (column)
+
+Where a typical entry holds two values, they are for vex 1.0 and 2.0 V.
+
+Calibration yield and count loss
+--------------------------------
+
+The model (thorn_quench/model.py) follows the calibration through its seven decisions. The
+sink current at every code comes from the DAC testbench, the pixel's and the replica's effective
+anode capacitance, start level and avalanche time from their ramps at three codes, and the
+comparator's tap, offset, aperture lag and noise from testbenches under the column's strobe
+pattern, all at the same corner and excess bias. Each of 10,000 model columns draws its own DAC
+leg errors (unit sigma 2.2 to 2.5%), replica and pixel sink errors (0.99 to 1.20%) and comparator
+offset (3.3 to 5.0 mV) from fixed-seed mismatch runs of those blocks, and a noise sample for each
+decision. 99.87% or more of the columns have a mean dead time within 95 to 105 ns at every corner
+and excess bias, and 99.09% or more of single pixels. The histogram shows typical (model).
+
+The model's sigma of the column mean, 1.40% at vex 1.0 V and 0.96% at 2.0 V (typical), sits
+beside the spread of eight transistor columns under mismatch, 1.30% and 0.90% (eight samples,
+``make seeds``). Those eight columns calibrated 0.8 and 0.9 codes higher on average than the
+model's, which eight samples do not resolve.
+
+.. image:: plots/yield_histogram.png
+
+Latches are read and cleared in 150 ns frames, and a pixel latches at most one hit a frame.
+The model counts the photons lost against the photon rate per pixel with an event simulation,
+taking the pixel as insensitive for its dead time (non-paralysable). At typical, vex 1.0 V, one
+pixel at the calibrated dead time loses 1.1% at 100 kcps, 9.9% at 1 Mcps and 53.6% at 10 Mcps,
+and the column with its Monte Carlo dead times loses the same to within 0.05% (model). Below
+about 1 Mcps the loss grows in proportion to the rate (about r (T^2 + tau^2) / 2T for frame T and
+dead time tau).
+
+.. image:: plots/count_loss.png
+
+Curves
+------
+
+.. image:: plots/dead_time_vs_excess.png
+
+.. image:: plots/calibration.png
+
+.. image:: plots/pixel_recharge.png
+
+.. image:: plots/dac_current.png
+
+Drawn DAC array
+---------------
+
+The DAC and its mirror bank are drawn as a 17 by 11 common-centroid array with a ring of
+dummies, every leg point-symmetric about the centre (doc/dac_layout.rst). Every column run
+simulates its extracted netlist. The other blocks are simulated from their schematics with
+estimated wire loads.
+
+.. image:: plots/dac_array.png
+
+Limitations
+-----------
+
+* Bursts. When all seven live pixels fire within 1 ns, their sinks pull the shared bias line and
+  each dead time is about 1.2% shorter than a lone pixel's (burst frame 98.58 to 98.67 ns against
+  99.63 to 99.81 ns at vex 1.0 V, column testbench, extracted DAC array). Six pixels fired 15 ns apart
+  give 99.26 to 99.52 ns.
+* Dead time between the calibrated code and the next. The search keeps the largest code whose
+  replica ramp outlasts the strobe, so quantisation adds up to one LSB of current (1.7% at vex
+  1.0 V, 0.9% at 2.0 V) to the spread.
+* The FSM's power is not in the static power row, because the FSM is a digital model in the
+  column's simulation. The routed FSM draws 79 uW at the typical library with the clock running
+  (logic_flow, OpenSTA's report_power).
+* Calibration runs once per reset. A change of vex or of temperature after it is not tracked.
+* Not simulated: the pixel, comparator, ladder and level shifters are simulated from their
+  schematics with estimated wire loads, and only the DAC array is drawn and extracted. The SPAD
+  is a bench model (2 pF junction, 200 ohm, a latching current of 100 uA) without afterpulsing,
+  crosstalk or a detection probability that follows the excess bias. ngspice's devices are
+  silent in transient, so the comparator noise is a .noise estimate in the model alone. The
+  model's mismatch sigmas come from runs of 16 to 32 instances and carry their sampling scatter.
+  The count loss assumes a pixel that is insensitive for its whole dead time and ignores
+  retriggering during the recharge.
+* The model testbench takes about 6 CPU-minutes a corner and excess level, mostly in the
+  shortened column's 720-device extracted DAC (doc/failures.rst).
+
+Running it
+----------
+
+The column needs ngspice 45 with d_cosim and ivlng, xschem, Magic, Netgen, KLayout, Icarus
+Verilog, Yosys, OpenROAD-flow-scripts, the IHP SG13G2 PDK under ``$PDK_ROOT``, Python 3 with
+numpy and pytest, and ``signoff``. Only a run whose last line reads SIGNOFF PASS is signed off.
+
+==========================================================================================  =====================================================
+Command                                                                                     Result
+==========================================================================================  =====================================================
+``make all``                                                                                cell netlists, the FSM for d_cosim, the drawn DAC
+``signoff sim signoff/column.toml column --corner typical --at vex=1.0 --samples 0``        one column run: code, calibration time, dead times
+``signoff sim signoff/column.toml model --corner typical --at vex=1.0 --samples 0``         model against the shortened column, yield, count loss
+``python3 -m thorn_quench.model build/.../parameters.json``                                  the model alone from a testbench's parameter file
+``make test``                                                                               pytest, then ``signoff run`` on every configuration
+``make seeds``, ``make sweep``, ``make crossings``                                          runs outside CI: eight seeds, vex 1.5 V, crossings
+``make plots``                                                                              these plots, from the runs of ``make test`` and ``make sweep``
+==========================================================================================  =====================================================

@@ -41,6 +41,11 @@ with its own cascode) sets 9.4 to 51.8 uA. It is drawn as a common-centroid arra
 dummies (layout/dac.tcl, doc/dac_layout.rst), and every column run simulates its extracted
 netlist. The other blocks are simulated from their schematics.
 
+A Python model of the calibration (thorn_quench/model.py) predicts the calibrated code and dead
+time from block simulations at the same corner and excess level, and gives the calibration yield
+under mismatch and the count loss against hit rate. The model testbench holds it to a shortened
+column on transistors. doc/datasheet.rst is the reference manual for a user of the column.
+
 ## Results
 
 Each figure below names the testbench and corner that made it and says what it was simulated
@@ -63,12 +68,13 @@ scripts.
 | Hits from the masked pixel | 0 | 1.0 V | 0 | 0 | 0 | column | extracted DAC |
 | Static power, all eight pixels masked | 400 uW (typical) | 1.0 V | 187 uW | | | column | extracted DAC |
 | | | 2.0 V | 249 uW | | | column | extracted DAC |
-| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.61% | | | pixel_match | extracted DAC |
+| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.60% | | | pixel_match | extracted DAC |
 | Comparator offset sigma at the tap | 10 mV | 1.0 V | 5.03 mV | | | comparator_offset | schematic |
 | | | 2.0 V | 4.39 mV | | | comparator_offset | schematic |
 | Recharge current at code 0 | 10 uA at most | | 9.48 uA | 9.43 uA | 9.53 uA | dac | extracted DAC |
 | Recharge current at code 127 | 50 uA at least | | 51.67 uA | 51.51 uA | 51.82 uA | dac | extracted DAC |
-| Model against transistors | 3% | both | not built | | | model | |
+| Model against transistors, calibrated dead time | 3% | 1.0 V | 0.32% | 0.07% | 0.82% | model | model and extracted DAC |
+| | | 2.0 V | 0.23% | 0.94% | 0.73% | model | model and extracted DAC |
 | FSM testbench failures | 0 | | 0 | | | logic_bench | RTL |
 | Outputs unknown after reset | 0 | | 0 | | | logic_reset | RTL |
 | Setup slack, slow library, 5% derate | 0 ns or more | | 8.666 ns | | | logic_flow | routed FSM |
@@ -96,6 +102,8 @@ The project's own rows:
 | DAC worst DNL, no mismatch | 0.5 LSB | | 0.008 LSB | | | dac_linearity | extracted DAC |
 | DAC smallest major-carry step, 40 samples | 0 LSB or more | | 0.35 LSB | | | dac_monotonic | extracted DAC |
 | DAC error 120 ns after the 64 to 96 step | ±0.5 LSB | | -0.15 LSB | -0.13 LSB | -0.17 LSB | dac | extracted DAC |
+| Model columns with the mean dead time in 95 to 105 ns | 99.7% at least (typical) | 1.0 V | 99.92% | 99.89% | 99.95% | model_yield, model | model |
+| | | 2.0 V | 99.98% | 99.87% | 100.00% | model_yield, model | model |
 
 The replica anode 1 ns before release, printed by the column testbench, is 0.23% below vex at
 1.0 V and 0.16% below at 2.0 V (typical, extracted DAC). At vex 1.0 V the pixel's dead time
@@ -109,6 +117,80 @@ after the 64 to 96 step at typical and -0.57 LSB at fast_hot (extracted), agains
 the schematic, because the wiring of the steered nets loads the summing and dump diodes. The
 replica ramps between 80 and 180 ns after each trial code's edge, where the error is -0.15 to
 -0.08 LSB. In all six column runs the extracted array gave the same codes as the schematic.
+
+### Model
+
+The model testbench (bench `model`, thorn_quench/model_bench.py) runs seven block testbenches
+(benches/model/) through the corner's netlists, with the extracted DAC array, builds the model
+from their figures and then simulates the shortened column: the column's core with one pixel
+slice, the calibration with the FSM through d_cosim, then one lone pixel. The block testbenches
+give the sink current at every code with the anode at vex/2 and the sink's knee at three codes
+(dac), the pixel and replica ramps at codes 16, 48 and 96 (ramps), the tap, static offset,
+aperture lag, decision delay and release-to-strobe skew under the column's strobe pattern of
+one strobe a bit every 200 ns (comparator), the comparator's input-referred noise (comparator_noise,
+an estimate from .noise, because ngspice has no periodic noise analysis and its devices are
+silent in transient), and three fixed-seed mismatch runs with the kit's mismatch models (four
+DACs, 32 pixels and 16 comparators with their ladders). Figures from the CI run of `.ci/run`
+on a fresh clone (model testbench, extracted DAC array, other blocks as schematics):
+
+| Corner | vex | Model code, dead time | Shortened column code, dead time | Error | Yield of the mean | Single pixels in 95 to 105 ns | Sigma of the mean |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typical | 1.0 V | 29, 100.17 ns | 29, 99.85 ns | 0.32% | 99.92% | 99.39% | 1.40% |
+| typical | 2.0 V | 84, 101.78 ns | 84, 101.54 ns | 0.23% | 99.98% | 99.56% | 0.96% |
+| slow_cold | 1.0 V | 29, 99.84 ns | 29, 99.78 ns | 0.07% | 99.89% | 99.09% | 1.43% |
+| slow_cold | 2.0 V | 84, 101.88 ns | 85, 100.93 ns | 0.94% | 99.87% | 99.16% | 1.04% |
+| fast_hot | 1.0 V | 29, 99.87 ns | 29, 99.05 ns | 0.82% | 99.95% | 99.74% | 1.37% |
+| fast_hot | 2.0 V | 84, 101.52 ns | 85, 100.79 ns | 0.73% | 100.00% | 99.90% | 0.90% |
+
+The yield is the share of 10,000 model columns, each with its own DAC legs, sinks, comparator
+offset and noise, whose mean dead time over the seven live pixels lies within 95 to 105 ns. The
+row model_yield holds it at typical (at least 99.7%) in its own bench, model_yield, which runs
+the block testbenches and the Monte Carlo without the shortened column. The mismatch runs gave
+a unit sigma of 2.2 to 2.5% for the DAC, a sink sigma of 0.99 to 1.20% (the larger of the
+two codes) and a comparator offset sigma of 3.3 to 5.0 mV over the corners; the comparator's
+noise estimate is 0.40 to 0.50 mV rms. With 16 comparators the offset sigma carries its
+sampling scatter (4.27 and 3.87 mV at typical, against 5.03 and 4.39 mV from the 40 samples of
+comparator_offset).
+
+In two of the six runs (slow_cold and fast_hot at vex 2.0 V) the shortened column chose one
+code more than the model. `make sweep` ran the model testbench at vex 1.5 V, where the column
+chose one code more at all three corners, with errors of 1.06 to 1.33% (outside CI, extracted
+DAC array). The extracted DAC is still settling while the replica ramps (-0.15 LSB 120 ns after
+the 64 to 96 step, dac testbench), which slows the ramp, and the model takes the settled current
+of every code. The eight seeds below lean the same way. The largest error is 0.94%, against
+the row's 3%.
+
+The planted fault tests/faults/sink_quarter_area.patch draws the pixel sink at its W/L with a
+quarter of its gate area. The calibration takes up the shift of its current, but its
+mismatch doubles (sink sigma 2.26%). In the CI run the fault's model_yield fell to 94.18% at
+typical at both excess levels, against the row's 99.7%, while the calibrated dead time stayed at
+99.7 and 101.9 ns (codes 27 and 75), as a run of the same copy by hand showed.
+
+### Column under mismatch, eight seeds
+
+`make seeds` ran the column testbench (extracted DAC array, FSM through d_cosim) with mismatch
+seeds 1 to 8 at typical, eight runs at once with one ngspice thread each (benches/seeds.toml,
+outside CI). Every sample holds 95 to 105 ns:
+
+| Seed | vex 1.0 V code | vex 1.0 V mean dead time | vex 2.0 V code | vex 2.0 V mean dead time |
+| --- | --- | --- | --- | --- |
+| 1 | 31 | 100.47 ns | 87 | 102.46 ns |
+| 2 | 30 | 99.21 ns | 87 | 100.65 ns |
+| 3 | 28 | 100.83 ns | 83 | 101.95 ns |
+| 4 | 30 | 96.78 ns | 85 | 99.92 ns |
+| 5 | 29 | 98.07 ns | 84 | 100.10 ns |
+| 6 | 30 | 98.45 ns | 86 | 100.42 ns |
+| 7 | 29 | 98.93 ns | 83 | 101.56 ns |
+| 8 | 30 | 99.23 ns | 86 | 101.29 ns |
+| mean, sigma | 29.6 | 99.00 ns, 1.30% | 85.1 | 101.04 ns, 0.90% |
+
+Seed 6 at vex 1.0 V and seed 1 at 2.0 V first stopped in the bench SPAD (doc/failures.rst) and
+were run again with its 1 fF capacitor; the other fourteen come from the run before it, which the
+capacitor moves by about 0.005%. The spread of the eight means sits beside the model's sigma of
+the mean in the datasheet. Their codes lie 0.8 (vex 1.0 V) and 0.9 (2.0 V) above the model's
+Monte Carlo mean code, 2.5 and 1.6 standard errors of an eight-sample mean, and their mean dead
+time 1.5% and 0.6% below the model's. Eight samples do not settle whether that is a term the
+model lacks.
 
 ### Crossings
 
@@ -169,17 +251,17 @@ The level_up testbench ran earlier at ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V wi
 | layout/ | Magic script that draws the dac |
 | netlist/column.spice | the column above the leaf cells, with the FSM as a d_cosim instance |
 | rtl/ | calibration FSM, its Icarus testbenches, and its OpenROAD flow settings |
-| benches/ | ngspice testbenches and the bench SPAD model |
-| thorn_quench/ | dead-time extractor and column post-processing |
+| benches/ | ngspice testbenches and the bench SPAD model; benches/model/ holds the model's block testbenches and the shortened column |
+| thorn_quench/ | dead-time extractor, column post-processing, the calibration model and its testbench |
 | scripts/ | logic testbench, reset test and flow script, each run by signoff; the generator of the layout picture |
 | signoff/ | sign-off configurations (column, and the drawn dac), the locked limits and the pending list |
 | tests/ | pytest tests; tests/cases holds their inputs, tests/faults the planted faults |
-| doc/ | design review, design failures, the dac layout and its picture |
+| doc/ | datasheet, design review, design failures, the dac layout, and the plots with their generators in scripts/ |
 
 ## Use
 
 The project needs ngspice 45 with d_cosim and ivlng, xschem, Magic, Netgen, KLayout, Icarus Verilog,
-Yosys, OpenROAD-flow-scripts, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command that
+Yosys, OpenROAD-flow-scripts, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command that
 judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -193,9 +275,17 @@ Run the tests (pytest, then `signoff run` on every configuration in signoff/):
 
 `.ci/run` installs what the tests need and runs `make test` on a fresh clone.
 
-`make layout` draws the dac into build/layout/dac.gds, and `make plots` redraws its picture in
-doc/plots. `make crossings` runs the column, the dac and the comparator once at the supply,
-temperature and rppd crossings (benches/crossings.toml, outside CI).
+Run the model against the shortened column at typical, which prints both codes and dead times,
+the yield and the count loss:
+
+    signoff sim signoff/column.toml model --corner typical --at vex=1.0 --samples 0
+
+`make layout` draws the dac into build/layout/dac.gds. `make crossings` runs the column, the
+dac and the comparator once at the supply, temperature and rppd crossings (benches/crossings.toml),
+`make seeds` the column with eight mismatch seeds (benches/seeds.toml) and `make sweep` the model
+testbench at vex 1.5 V, all outside CI. `make plots` installs matplotlib from PyPI and redraws
+doc/plots from the runs of `make test` and `make sweep` (PLOT_RUNS and PLOT_SWEEP name other run
+folders).
 
 ## Run time
 
@@ -208,12 +298,22 @@ CPU time of one column run with the extracted DAC array (one thread, KLU, read w
 | slow_cold | 9.8 min | 8.6 min |
 | fast_hot | 9.5 min | 8.5 min |
 
-The slowest column run is within two thirds of its 30-minute limit. The CI run of `.ci/run` on a
-fresh clone with an empty HOME took 119 CPU-minutes and 19 minutes on 8 cores. Its one-thread testbench
-runs took (wall time of each, read from the run folders) 60 minutes for the six column runs, 26 for pixel_match
-(43 runs), 14 for comparator_offset (80 samples), 7.8 for the dac testbench at three corners,
-5.5 for dac_monotonic (40 samples on the extracted array), 2.2 for dac_linearity, 1.6 for the
-pixel testbench and 0.6 for the planted faults. The flow took about 4.5 CPU-minutes. CPU time of
-the same runs varied by up to a fifth between CI runs on this machine. The operating points of
-dac_linearity and dac_monotonic start from a .nodeset that spares each its gmin stepping (122 s
-and 8 s a run on the extracted array, typical).
+CPU time of the model testbench in the CI run, block testbenches and shortened column as the
+testbench prints them:
+
+| Corner | vex 1.0 V | vex 2.0 V |
+| --- | --- | --- |
+| typical | 137 s and 239 s | 139 s and 229 s |
+| slow_cold | 184 s and 232 s | 166 s and 243 s |
+| fast_hot | 131 s and 228 s | 132 s and 231 s |
+
+The six model runs took 38 CPU-minutes, against the 25 that were planned for them, and
+model_yield 4.3 CPU-minutes for its two runs at typical (doc/failures.rst). The CI run of
+`.ci/run` on a fresh clone with an empty HOME took 184 CPU-minutes (user and system time of the
+whole script, read with /usr/bin/time) and 34 minutes on 8 cores, over the 150 CPU-minutes set
+for it. The three runs of `make sweep` shared the machine with it for its first 18 minutes. The
+previous CI run, before the model, took 119 to 125 CPU-minutes: 60 minutes for the six column
+runs, 26 for pixel_match (43 runs), 14 for comparator_offset (80 samples), 7.8 for the dac
+testbench at three corners, 5.5 for dac_monotonic, 2.2 for dac_linearity, 1.6 for the pixel
+testbench, 0.6 for the planted faults and about 4.5 for the flow. CPU time of the same runs
+varied by up to a fifth between CI runs on this machine.
