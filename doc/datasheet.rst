@@ -303,11 +303,23 @@ dead time tau).
 Curves
 ------
 
+The dead time against the excess bias shows the shortened column and the model from the model
+testbench (CI run at 1.0 and 2.0 V, ``make sweep`` at 1.5 V) and the column testbench's mean of
+seven pixels (CI run), all with the extracted DAC array.
+
 .. image:: plots/dead_time_vs_excess.png
+
+The calibration and the pixel's recharge come from the shortened column at typical, vex 1.0 V
+(model testbench, CI run). The replica is charged for one cycle and released, and the strobe
+(clk_n low) comes five cycles later, while its anode crosses the tap.
 
 .. image:: plots/calibration.png
 
 .. image:: plots/pixel_recharge.png
+
+The DAC current and its step error come from the model testbench's sweep, which holds each code
+160 ns in Gray order, so the steps near codes 80 and 96 carry up to 0.26 LSB of the extracted
+array's settling. Its DC sweep (dac_linearity) gives a worst DNL of 0.008 LSB.
 
 .. image:: plots/dac_current.png
 

@@ -129,7 +129,7 @@ give the sink current at every code with the anode at vex/2 and the sink's knee 
 aperture lag, decision delay and release-to-strobe skew under the column's strobe pattern of
 one strobe a bit every 200 ns (comparator), the comparator's input-referred noise (comparator_noise,
 an estimate from .noise, because ngspice has no periodic noise analysis and its devices are
-silent in transient), and three fixed-seed mismatch runs with the kit's mismatch models (four
+silent in transient), and three fixed-seed mismatch runs with the kit's mismatch models (three
 DACs, 32 pixels and 16 comparators with their ladders). Figures from the CI run of `.ci/run`
 on a fresh clone (model testbench, extracted DAC array, other blocks as schematics):
 
