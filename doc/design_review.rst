@@ -64,7 +64,7 @@ and the other blocks as schematics, and the rest from schematic runs.
        frames, and faults aim at short testbenches.
      - CPU time of each run, read from its log and recorded in the README. The model runs
        a shortened column with one pixel slice, 6 CPU-minutes a corner and excess level, and
-       the CI run took 184 CPU-minutes and 34 minutes on 8 cores (doc/failures.rst)
+       the CI runs took 184 and 191 CPU-minutes and 31 to 34 minutes on 8 cores (doc/failures.rst)
    * - DR6
      - Vex 1.0 V, comparator offset at +1 sigma of the first plan (6.7 mV): every pixel
        moves 0.84%, which on top of the systematic terms misses 5%.

@@ -236,7 +236,7 @@ on the dead time), itl4 of 40, and a Gear order of 4 (both 8,770 time points, no
 a third of the time points follow the 50 MHz clock's edges, which the bench must feed to the
 FSM through a real source. The model testbench therefore needs about 6 CPU-minutes a corner and
 excess level, against the 4 that its 25-minute share of CI allows. In the CI run its six runs
-took 38 CPU-minutes, and the whole of ``.ci/run`` 184 CPU-minutes against 150 (34 minutes on 8
-cores, so about 92 on 2). Not tried yet: fewer pixel_match runs cannot be had, because its 40
+took 38 CPU-minutes, and the whole of ``.ci/run`` 184 and 191 CPU-minutes in two runs against
+150 (31 to 34 minutes on 8 cores, so about 95 on 2). Not tried yet: fewer pixel_match runs cannot be had, because its 40
 samples are the specification's, but its seven masked pixels and the 120 ns before the pixel
 fires cost about a third of each run.

@@ -311,7 +311,9 @@ The six model runs took 38 CPU-minutes, against the 25 that were planned for the
 model_yield 4.3 CPU-minutes for its two runs at typical (doc/failures.rst). The CI run of
 `.ci/run` on a fresh clone with an empty HOME took 184 CPU-minutes (user and system time of the
 whole script, read with /usr/bin/time) and 34 minutes on 8 cores, over the 150 CPU-minutes set
-for it. The three runs of `make sweep` shared the machine with it for its first 18 minutes. The
+for it. The three runs of `make sweep` shared the machine with it for its first 18 minutes. A
+second run on a fresh clone of the commit with the datasheet, alone on the machine, gave the same
+figures and took 191 CPU-minutes and 31 minutes. The
 previous CI run, before the model, took 119 to 125 CPU-minutes: 60 minutes for the six column
 runs, 26 for pixel_match (43 runs), 14 for comparator_offset (80 samples), 7.8 for the dac
 testbench at three corners, 5.5 for dac_monotonic, 2.2 for dac_linearity, 1.6 for the pixel
