@@ -241,31 +241,3 @@ C {lab_pin.sym} 2360 1270 0 1 {name=l157 lab=hit}
 C {lab_pin.sym} 2320 1300 0 1 {name=l158 lab=slave_n}
 C {lab_pin.sym} 2360 1330 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 2360 1300 0 1 {name=l160 lab=vss}
-T {wire loads} 0 1470 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1560 0 0 {name=C1 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 0 1530 0 1 {name=l161 lab=anode}
-C {lab_pin.sym} 0 1590 0 1 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 1560 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 260 1530 0 1 {name=l163 lab=bias}
-C {lab_pin.sym} 260 1590 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1560 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 1530 0 1 {name=l165 lab=sink_gate}
-C {lab_pin.sym} 520 1590 0 1 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1560 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 780 1530 0 1 {name=l167 lab=hold_n}
-C {lab_pin.sym} 780 1590 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1560 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1040 1530 0 1 {name=l169 lab=sense_n}
-C {lab_pin.sym} 1040 1590 0 1 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 1560 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1300 1530 0 1 {name=l171 lab=sense}
-C {lab_pin.sym} 1300 1590 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1560 1560 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1560 1530 0 1 {name=l173 lab=sense_b}
-C {lab_pin.sym} 1560 1590 0 1 {name=l174 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1820 1560 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1820 1530 0 1 {name=l175 lab=rst_n}
-C {lab_pin.sym} 1820 1590 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 1560 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2080 1530 0 1 {name=l177 lab=hit}
-C {lab_pin.sym} 2080 1590 0 1 {name=l178 lab=vss}
