@@ -31,8 +31,9 @@ rreset reset_source rst_n 200
 vclear clear_source 0 pulse(0 {vdd_logic} {unmask_frame+146n} 0.2n 0.2n 3n {frame})
 rclear clear_source clear 200
 
-* all masked through calibration and the idle window, then pixel 7 alone
-vmask_live mask_live_source 0 pwl(0 {vdd_logic} 1.8u {vdd_logic} 1.8002u 0)
+* live pixels unmasked through calibration, masked for the idle window, unmasked mid-frame
+* mask edges sit on falling clock edges, away from the edge on which the FSM samples them
+vmask_live mask_live_source 0 pwl(0 0 1.56u 0 1.5602u {vdd_logic} 1.8u {vdd_logic} 1.8002u 0)
 vmask_dead mask_dead_source 0 {vdd_logic}
 rmask0 mask_live_source mask0 200
 rmask1 mask_live_source mask1 200
@@ -116,6 +117,10 @@ ccode6 code6 0 5f
 .meas tran reset_release when v(rst_n)={vdd_logic/2} rise=1
 .meas tran done_rise when v(done)={vdd_logic/2} rise=1
 .meas tran calibration_ns param='(done_rise-reset_release)*1e9'
+
+* vex current during the search, live pixels unmasked: the ladder and the replica alone draw it
+.meas tran search_vex_current avg i(vex) from=0.2u to=1.4u
+.meas tran search_vex_current_ua param='-search_vex_current*1e6'
 
 * idle power, every pixel masked, comparator clock stopped
 .meas tran vdd_current avg i(vdd) from=1.62u to=1.74u

@@ -5,7 +5,7 @@ pixel_match testbench: one live pixel against the replica on the dac bias line
 * typical calibrated code at each excess level, read off the column testbench
 .param code={vex > 1.5 ? 84 : 29}
 .param t_release=30n
-.param t_trigger=250n
+.param t_trigger=200n
 
 * supplies
 vdd vdd 0 {vdd}
@@ -57,14 +57,10 @@ xup vdd vdd_logic 0 charge hold hold_b level_up
 * column wiring on the complementary output
 chold_b hold_b 0 0.1p
 
-* seven more pixels, masked as during calibration
-xmasked1 vdd 0 vex anode1 anode1 bias vdd vdd vdd hit1 pixel
-xmasked2 vdd 0 vex anode2 anode2 bias vdd vdd vdd hit2 pixel
-xmasked3 vdd 0 vex anode3 anode3 bias vdd vdd vdd hit3 pixel
-xmasked4 vdd 0 vex anode4 anode4 bias vdd vdd vdd hit4 pixel
-xmasked5 vdd 0 vex anode5 anode5 bias vdd vdd vdd hit5 pixel
-xmasked6 vdd 0 vex anode6 anode6 bias vdd vdd vdd hit6 pixel
-xmasked7 vdd 0 vex anode7 anode7 bias vdd vdd vdd hit7 pixel
+* seven more live pixels, idle with their anodes armed and their sinks on the bias line, as after
+* a calibration. They only load the bias line, so one instance of seven stands for them and they
+* share one mismatch draw. Without them the pixel ran 0.2% longer against the replica at vex 2.0 V.
+xidle vdd 0 vex anode_idle anode_idle bias vdd 0 0 hit_idle pixel m=7
 
 .save v(anode) v(trigger) v(anode_replica) v(hold) v(bias)
 .options method=gear reltol=1e-4

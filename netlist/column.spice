@@ -7,25 +7,24 @@
 + done saturated code0 code1 code2 code3 code4 code5 code6
 xcore vdd vdd_logic vss vex iref clk rst_n clear mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 anode_replica
 + done saturated code0 code1 code2 code3 code4 code5 code6 bias clear_hv fsm_hold0 fsm_hold1 fsm_hold2 fsm_hold3 fsm_hold4 fsm_hold5 fsm_hold6 fsm_hold7 column_core
-xslice0 vdd vdd_logic vss vex bias clear_hv mask0 fsm_hold0 anode0 hit0 pixel_slice
-xslice1 vdd vdd_logic vss vex bias clear_hv mask1 fsm_hold1 anode1 hit1 pixel_slice
-xslice2 vdd vdd_logic vss vex bias clear_hv mask2 fsm_hold2 anode2 hit2 pixel_slice
-xslice3 vdd vdd_logic vss vex bias clear_hv mask3 fsm_hold3 anode3 hit3 pixel_slice
-xslice4 vdd vdd_logic vss vex bias clear_hv mask4 fsm_hold4 anode4 hit4 pixel_slice
-xslice5 vdd vdd_logic vss vex bias clear_hv mask5 fsm_hold5 anode5 hit5 pixel_slice
-xslice6 vdd vdd_logic vss vex bias clear_hv mask6 fsm_hold6 anode6 hit6 pixel_slice
-xslice7 vdd vdd_logic vss vex bias clear_hv mask7 fsm_hold7 anode7 hit7 pixel_slice
+xslice0 vdd vdd_logic vss vex bias clear_hv fsm_hold0 anode0 hit0 pixel_slice
+xslice1 vdd vdd_logic vss vex bias clear_hv fsm_hold1 anode1 hit1 pixel_slice
+xslice2 vdd vdd_logic vss vex bias clear_hv fsm_hold2 anode2 hit2 pixel_slice
+xslice3 vdd vdd_logic vss vex bias clear_hv fsm_hold3 anode3 hit3 pixel_slice
+xslice4 vdd vdd_logic vss vex bias clear_hv fsm_hold4 anode4 hit4 pixel_slice
+xslice5 vdd vdd_logic vss vex bias clear_hv fsm_hold5 anode5 hit5 pixel_slice
+xslice6 vdd vdd_logic vss vex bias clear_hv fsm_hold6 anode6 hit6 pixel_slice
+xslice7 vdd vdd_logic vss vex bias clear_hv fsm_hold7 anode7 hit7 pixel_slice
 .ends column
 
-* one pixel with its mask and hold interface and its hit back down to 1.2 V
-.subckt pixel_slice vdd vdd_logic vss vex bias clear_hv mask fsm_hold anode hit
-xbuf_mask logic_mask mask vdd_logic vss sg13g2_buf_1
+* one pixel with its hold interface and its hit back down to 1.2 V
+.subckt pixel_slice vdd vdd_logic vss vex bias clear_hv fsm_hold anode hit
 xbuf_hold logic_hold fsm_hold vdd_logic vss sg13g2_buf_1
-xup_mask vdd vdd_logic vss logic_mask mask_hv sink_on level_up
 xup_hold vdd vdd_logic vss logic_hold hold_hv hold_hv_b level_up
 
+* the sink follows hold, so no live sink conducts while a search holds the anodes at vex
 * a live pixel carries a dummy of the comparator input on its anode
-xpixel vdd vss vex anode anode bias sink_on hold_hv clear_hv hit_hv pixel
+xpixel vdd vss vex anode anode bias hold_hv_b hold_hv clear_hv hit_hv pixel
 
 xdown_hit vdd_logic vss hit_hv hit_b level_down
 xinv_hit hit hit_b vdd_logic vss sg13g2_inv_1
@@ -84,8 +83,9 @@ xup_clear vdd vdd_logic vss logic_clear clear_hv clear_hv_b level_up
 * recharge current
 xdac vdd vss iref code_hv0 code_hv1 code_hv2 code_hv3 code_hv4 code_hv5 code_hv6 bias dac
 
-* replica: sink always on, latch held clear, the comparator input is its anode load
-xreplica vdd vss vex anode_replica vdd bias vdd charge_hv vdd hit_replica pixel
+* replica: sink always on, the comparator input is its anode load
+* its latch shares the stack's clear rail and stays clear, because charge holds it clear on every rising anode edge
+xreplica vdd vss vex anode_replica vdd bias vdd charge_hv clear_hv hit_replica pixel
 
 * decision
 xladder vex vss tap ladder

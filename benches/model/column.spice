@@ -8,9 +8,8 @@ shortened column: calibration with the FSM, then one lone pixel
 * the seven other pixel slices are left out: with them present and unmasked, the lone dead time
 * moved by 0.16% (typical, vex 1.0 V)
 .param release=31.2n
-.param unmask=1.5u
 .param trigger=1.675u
-.csparam read_at={unmask}
+.csparam read_at=1.5u
 .csparam logic_level={vdd_logic/2}
 
 * supplies and reference
@@ -28,10 +27,8 @@ rreset reset_source rst_n 200
 vclear clear_source 0 0
 rclear clear_source clear 200
 
-* pixel 0 masked until the calibration is done, the absent pixels masked throughout
-* the unmask edge sits on a clock edge, where the step is already short: elsewhere a step rejected
-* just after the FSM has taken the mask input stops Icarus with a time reversal
-vmask_live mask_live_source 0 pwl(0 {vdd_logic} {unmask} {vdd_logic} {unmask + 0.2n} 0)
+* pixel 0 unmasked throughout, as a user leaves it, the absent pixels masked
+vmask_live mask_live_source 0 0
 vmask_absent mask_absent_source 0 {vdd_logic}
 rmask0 mask_live_source mask0 200
 rmask1 mask_absent_source mask1 200
@@ -42,7 +39,7 @@ rmask5 mask_absent_source mask5 200
 rmask6 mask_absent_source mask6 200
 rmask7 mask_absent_source mask7 200
 
-* the trigger comes once the unmasked anode has recharged
+* the trigger comes once the released anode has recharged
 vtrigger trigger 0 pwl(0 0 {trigger} 0 {trigger + 0.2n} 1 {trigger + 1n} 1 {trigger + 1.2n} 0)
 xspad cathode anode trigger spad
 xspad_replica cathode anode_replica dark spad
@@ -51,7 +48,7 @@ vdark dark 0 0
 xcore vdd vdd_logic 0 vex iref clk rst_n clear mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 anode_replica
 + done saturated code0 code1 code2 code3 code4 code5 code6 bias clear_hv
 + hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7 column_core
-xslice vdd vdd_logic 0 vex bias clear_hv mask0 hold0 anode hit pixel_slice
+xslice vdd vdd_logic 0 vex bias clear_hv hold0 anode hit pixel_slice
 
 * 5 fF on each output stands for the reading logic
 chit hit 0 5f
