@@ -25,10 +25,11 @@ signoff:
 
 cells: $(CELL_NETLISTS)
 
-# xschem exits 1 without a netlist when HOME has no .xschem folder
-build/cells/%.spice: cells/%.sch
+# xschem exits 1 without a netlist when HOME has no .xschem folder; the kit's rc appends
+# XSCHEM_USER_LIBRARY_PATH, which finds the project's own symbols
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/cells $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/cells $<
 	@test -s $@
@@ -41,7 +42,7 @@ build/rtl/calibration.vvp: rtl/calibration.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-layout: build/layout/dac.gds
+layout: build/layout/dac.gds build/layout/pixel.gds build/layout/pixel_stack.gds
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -51,6 +52,14 @@ build/layout/dac.gds: layout/dac.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl > build/layout/dac.log 2>&1 </dev/null
 	@if grep -q 'Error' build/layout/dac.log || ! test -s $@; then cat build/layout/dac.log; rm -f $@; exit 1; fi
+
+# one run draws the tile and the stack of eleven tiles
+build/layout/pixel.gds build/layout/pixel_stack.gds &: layout/pixel.tcl
+	@mkdir -p build/layout
+	@rm -f build/layout/pixel.gds build/layout/pixel_stack.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel.tcl > build/layout/pixel.log 2>&1 </dev/null
+	@if grep -q 'Error' build/layout/pixel.log || ! test -s build/layout/pixel.gds || ! test -s build/layout/pixel_stack.gds; then \
+	  cat build/layout/pixel.log; rm -f build/layout/pixel.gds build/layout/pixel_stack.gds; exit 1; fi
 
 # the datasheet's plots, from a signoff run of the column configuration and the excess-bias sweep
 PLOT_RUNS ?= build/signoff/column

@@ -58,44 +58,44 @@ C {lab_pin.sym} 1580 30 0 1 {name=l203 lab=vdd}
 C {lab_pin.sym} 1580 0 0 1 {name=l204 lab=vdd}
 T {dummy: the comparator kick-cancel device} 1520 50 0 0 0.15 0.15 {}
 T {mask switch} 0 170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M7 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M7 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=vex}
 C {lab_pin.sym} -20 260 0 1 {name=l26 lab=hold}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=anode}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vss}
 T {switch n: drop under 0.2% of vex at 17 uA} -40 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 260 0 0 {name=M8 l=0.45u w=84u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 260 0 0 {name=M8 l=0.45u w=84u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 230 0 1 {name=l29 lab=vex}
 C {lab_pin.sym} 240 260 0 1 {name=l30 lab=hold_n}
 C {lab_pin.sym} 280 290 0 1 {name=l31 lab=anode}
 C {lab_pin.sym} 280 260 0 1 {name=l32 lab=vex}
 T {switch p: drop under 0.2% of vex at 35 uA, body on vex} 220 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 260 0 0 {name=M39 l=0.45u w=50u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 260 0 0 {name=M39 l=0.45u w=50u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 230 0 1 {name=l33 lab=anode}
 C {lab_pin.sym} 500 260 0 1 {name=l34 lab=hold}
 C {lab_pin.sym} 540 290 0 1 {name=l35 lab=anode}
 C {lab_pin.sym} 540 260 0 1 {name=l36 lab=vex}
 T {compensation p: takes back the switch channel charge} 480 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 260 0 0 {name=M40 l=0.45u w=8.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 260 0 0 {name=M40 l=0.45u w=8.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 1 {name=l37 lab=anode}
 C {lab_pin.sym} 760 260 0 1 {name=l38 lab=hold_n}
 C {lab_pin.sym} 800 290 0 1 {name=l39 lab=anode}
 C {lab_pin.sym} 800 260 0 1 {name=l40 lab=vss}
 T {compensation n: trimmed with M39 for a level release at both vex} 740 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 260 0 0 {name=M9 l=0.45u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 260 0 0 {name=M9 l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1020 260 0 1 {name=l42 lab=hold}
 C {lab_pin.sym} 1060 290 0 1 {name=l43 lab=hold_n}
 C {lab_pin.sym} 1060 260 0 1 {name=l44 lab=vdd}
 T {hold_n rises while hold falls, so the gate edges cancel} 1000 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 260 0 0 {name=M10 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 260 0 0 {name=M10 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 1 {name=l45 lab=hold_n}
 C {lab_pin.sym} 1280 260 0 1 {name=l46 lab=hold}
 C {lab_pin.sym} 1320 290 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1320 260 0 1 {name=l48 lab=vss}
 T {half the pull-up, falling edge not critical} 1260 310 0 0 0.15 0.15 {}
 T {anode sense, restoring inverters at minimum size} 0 430 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M11 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M11 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l49 lab=sense_n}
 C {lab_pin.sym} -20 520 0 1 {name=l50 lab=anode}
 C {lab_pin.sym} 20 550 0 1 {name=l51 lab=vss}

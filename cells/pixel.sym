@@ -1,0 +1,45 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -80 {}
+L 7 -100 -60 -80 -60 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=vdd dir=inout}
+T {vdd} -75 -64 0 0 0.2 0.2 {}
+L 7 -100 -40 -80 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=vss dir=inout}
+T {vss} -75 -44 0 0 0.2 0.2 {}
+L 7 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=vex dir=inout}
+T {vex} -75 -24 0 0 0.2 0.2 {}
+L 7 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=anode dir=inout}
+T {anode} -75 -4 0 0 0.2 0.2 {}
+L 7 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=dummy dir=inout}
+T {dummy} -75 16 0 0 0.2 0.2 {}
+L 7 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=bias dir=inout}
+T {bias} -75 36 0 0 0.2 0.2 {}
+L 7 80 -60 100 -60 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=sink_on dir=in}
+T {sink_on} 75 -64 0 1 0.2 0.2 {}
+L 7 80 -40 100 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=hold dir=in}
+T {hold} 75 -44 0 1 0.2 0.2 {}
+L 7 80 -20 100 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=clear dir=in}
+T {clear} 75 -24 0 1 0.2 0.2 {}
+L 7 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=hit dir=out}
+T {hit} 75 -4 0 1 0.2 0.2 {}
+T {@symname} -30 -100 0 0 0.3 0.3 {}
+T {@name} -30 65 0 0 0.2 0.2 {}
