@@ -65,11 +65,13 @@ build/layout/pixel.gds build/layout/pixel_stack.gds &: layout/pixel.tcl
 PLOT_RUNS ?= build/signoff/column
 PLOT_SWEEP ?= build/sweep
 
-plots: build/layout/dac.gds
+plots: build/layout/dac.gds build/layout/pixel.gds build/layout/pixel_stack.gds
 	python3 -m pip install -q matplotlib
 	@mkdir -p doc/plots
 	klayout -zz -r scripts/dac_array_png.py -rd gds=build/layout/dac.gds -rd png=build/layout/dac_array_raw.png
 	python3 scripts/dac_array_plot.py build/layout/dac_array_raw.png doc/plots/dac_array.png
+	klayout -zz -r scripts/pixel_png.py -rd tile=build/layout/pixel.gds -rd stack=build/layout/pixel_stack.gds -rd out=build/layout
+	python3 scripts/pixel_plot.py build/layout doc/plots
 	python3 scripts/datasheet_plots.py --runs $(PLOT_RUNS) --sweep $(PLOT_SWEEP) --out doc/plots
 
 # the model testbench between the two excess levels, once outside CI, for the dead-time plot
