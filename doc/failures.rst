@@ -240,3 +240,52 @@ took 38 CPU-minutes, and the whole of ``.ci/run`` 184 and 191 CPU-minutes in two
 150 (31 to 34 minutes on 8 cores, so about 95 on 2). Not tried yet: fewer pixel_match runs cannot be had, because its 40
 samples are the specification's, but its seven masked pixels and the 120 ns before the pixel
 fires cost about a third of each run.
+
+Pixel tile: latch-up reach of the well ties
+-------------------------------------------
+
+The first tile tied its vex well only at the vex rail above M8 and M39, whose fingers are 28 and
+25 um long. The kit's deck found their far ends more than 20 um from a well tie (LU.a), and the
+far end of the sense pull-up M12, whose 20 um channel stands in the vdd well, likewise. A second
+vex tie now runs below the switch's gate contacts, which reach their devices over it in Metal2,
+and a short vdd tie sits beside the middle of M12. The second vex tie cost 0.86 um of tile
+height.
+
+Pixel tile: implants and minimum areas
+--------------------------------------
+
+* Magic grows pSD about 0.4 um beyond PMOS diffusion, so a tap strip 0.35 um from PMOS diffusion
+  formed an abutted tie that the deck refused (pSD.e, Cnt.g1). A tap's pSD must also stay 0.40 um
+  from an NMOS gate (pSD.j1). Every tap strip now stands 0.45 um from the diffusion of either
+  kind, and the logic rows grew from 5.24 to 5.44 um.
+* The gate end caps reach 0.18 um beyond the diffusion, so the sink switch row, first placed
+  0.27 um above the sink's gate contact, stood 0.02 um poly to poly from the sink's gate (Gat.b).
+  The row now starts 0.46 um above that contact.
+* A via on a lone gate contact (0.41 by 0.16 um) left Metal1 under its 0.09 um2 minimum (M1.d),
+  so each such contact is grown 0.1 um upward. Metal2 bars between two vias are at least 0.72 um
+  long (M2.d).
+
+Pixel tile: anode coupling to sense_n
+-------------------------------------
+
+The extracted tile couples 4.1 fF between the anode and sense_n, about 2.5 fF of it where the
+sense_n trunk crosses the vex well over one of M39's anode stripes. Moving that stretch over one
+of M8's vex stripes, with the anode trunk moved onto one of its own stripes, raised the coupling
+to 5.1 fF and the anode's wiring from 41.2 to 43.5 fF, because the two trunks then ran side by
+side in Metal3 for 28 um. The first routing was kept. The coupling is the same in every tile and
+in the replica, and the sense inverter trips near 0.58 V, above both dead-time thresholds, so its
+kick lands on the pixel's and the replica's ramps alike.
+
+Anode junction counted twice in the extracted tile
+--------------------------------------------------
+
+In the netlist that Magic extracts, one finger of the compensation device M39, whose source and
+drain are both on the anode, carries the whole anode's p+ area (47.7 um2) as its source area,
+although every finger of M8 and M39 also carries its own. Its other finger is written with a
+source area of 0, and the kit's subcircuit then computes both of that finger's areas from its
+width. The simulated anode thus has 93.3 um2 of p+ junction against the 46.7 um2 drawn. With the
+two fingers' areas set by hand to the drawn ones, the pixel testbench's dead time at vex 1.0 V
+fell from 109.01 to 106.74 ns (typical, extracted tile), about 50 fF of anode capacitance that
+the silicon does not have. The replica is the same tile, so matching and calibration are not
+moved, but the current that calibration finds on the extracted tile is about 2% above what the
+drawn junctions need. The extraction is the sign-off tool's, so the figures stand as extracted.

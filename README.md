@@ -39,7 +39,11 @@ which centres it.
 The DAC (15-unit reference diode, 28-unit base leg, binary legs of 1 to 64 units, every unit
 with its own cascode) sets 9.4 to 51.8 uA. It is drawn as a common-centroid array with a ring of
 dummies (layout/dac.tcl, doc/dac_layout.rst), and every column run simulates its extracted
-netlist. The other blocks are simulated from their schematics.
+netlist. The pixel is drawn as a tile whose rails abut into a stack of eleven tiles, the replica
+in the middle and a dummy tile at each end (layout/pixel.tcl, doc/pixel_layout.rst), and the
+column's testbenches simulate the extracted tile from then on. The other blocks are simulated
+from their schematics. The results below come from runs made before the pixel was drawn, with
+the pixel's schematic. doc/pixel_layout.rst gives the drawn tile's own figures.
 
 A Python model of the calibration (thorn_quench/model.py) predicts the calibrated code and dead
 time from block simulations at the same corner and excess level, and gives the calibration yield
@@ -247,16 +251,16 @@ The level_up testbench ran earlier at ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V wi
 
 | Path | Contents |
 | --- | --- |
-| cells/ | leaf cells as xschem schematics: pixel, dac, comparator, ladder, level_up, level_down |
-| layout/ | Magic script that draws the dac |
+| cells/ | leaf cells as xschem schematics (pixel, dac, comparator, ladder, level_up, level_down), the pixel's symbol and the stack of eleven pixels |
+| layout/ | Magic scripts that draw the dac, and the pixel tile with its stack |
 | netlist/column.spice | the column above the leaf cells, with the FSM as a d_cosim instance |
 | rtl/ | calibration FSM, its Icarus testbenches, and its OpenROAD flow settings |
 | benches/ | ngspice testbenches and the bench SPAD model; benches/model/ holds the model's block testbenches and the shortened column |
-| thorn_quench/ | dead-time extractor, column post-processing, the calibration model and its testbench |
-| scripts/ | logic testbench, reset test and flow script, each run by signoff; the generator of the layout picture |
-| signoff/ | sign-off configurations (column, and the drawn dac), the locked limits and the pending list |
+| thorn_quench/ | dead-time extractor, column post-processing, the calibration model and its testbench, wiring capacitance per net |
+| scripts/ | logic testbench, reset test and flow script, each run by signoff; the generators of the layout pictures |
+| signoff/ | sign-off configurations (column, and the drawn dac and pixel stack), the locked limits and the pending list |
 | tests/ | pytest tests; tests/cases holds their inputs, tests/faults the planted faults |
-| doc/ | datasheet, design review, design failures, the dac layout, and the plots with their generators in scripts/ |
+| doc/ | datasheet, design review, design failures, the dac and pixel layouts, and the plots with their generators in scripts/ |
 
 ## Use
 
