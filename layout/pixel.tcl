@@ -471,12 +471,9 @@ foreach {name x y layer} [list vdd 1.2 0.77 m1 vss 3.5 [expr {$yT2 + 1.0}] m1 ve
     box [f $x]um [f $y]um [f $x]um [f $y]um
     label $name c $layer
 }
-# the abutment box: pitch by height
-box values 0 0 [f $P]um [f $H]um
-property FIXED_BBOX [box values]
 gds write $out/pixel.gds
 
-# the stack: eleven tiles by abutment, in one orientation: a dummy tile at each end, the replica in the middle
+# the stack: eleven tiles abutted in one orientation, a dummy tile at each end and the replica in the middle
 load pixel_stack
 box 0 0 0 0
 set tiles {end 0 1 2 3 replica 4 5 6 7 end}
@@ -506,11 +503,10 @@ foreach t $tiles {
         stack [expr {$x0 + $xt(hold)}] [expr {$yT8 + 0.15}] 1 3 {0.15 0.15} {0.1 0.2}
         stack [expr {$x0 + $xt(sink_on)}] [expr {$yT5 + 0.15}] 1 3 {0.15 0.15} {0.1 0.2}
     } else {
-        set name [expr {$t eq "replica" ? "replica" : $t}]
         set sep [expr {$t eq "replica" ? "_" : ""}]
-        lappend ports anode$sep$name $xa [expr {0.1 - $strap}] m3
-        lappend ports hold$sep$name [expr {$x0 + $xt(hold)}] [expr {$H - 0.2}] m3
-        lappend ports hit$sep$name [expr {$x0 + $xt(hit)}] [expr {$H - 0.2}] m3
+        lappend ports anode$sep$t $xa [expr {0.1 - $strap}] m3
+        lappend ports hold$sep$t [expr {$x0 + $xt(hold)}] [expr {$H - 0.2}] m3
+        lappend ports hit$sep$t [expr {$x0 + $xt(hit)}] [expr {$H - 0.2}] m3
         if {$t ne "replica"} {lappend ports sink_on$t [expr {$x0 + $xt(sink_on)}] [expr {$H - 0.2}] m3}
     }
     incr i
