@@ -231,7 +231,7 @@ notes). The pixel and the replica are the same tile, so their matching is not mo
 Run cost
 --------
 
-``signoff run signoff/pixel_stack.toml -j 2`` took 261 CPU-seconds (user and system), of which
+``signoff run signoff/pixel_stack.toml -j 2`` took 248 CPU-seconds (user and system), of which
 the six runs of the stack testbench take about 200 (203 CPU-seconds in ``signoff sim
 signoff/pixel_stack.toml pixel_stack -j 2``, about 34 s a run). The pixel testbench on the extracted tile took 74
 CPU-seconds for both excess levels. A column run now simulates nine extracted tiles of 48
