@@ -17,10 +17,10 @@ vex vex 0 {vex}
 ibias vdd bias {isink}
 xdiode bias bias 0 0 sg13_hv_nmos w=8u l=2u ng=2 m=1
 
-* the stack: pixels 0 and 3 live, the others masked as during calibration
+* the stack as after a calibration: every live pixel unmasked with its anode armed and its sink on
 xstack vdd 0 vex bias 0 anode0 anode1 anode2 anode3 anode_replica anode4 anode5 anode6 anode7
-+ 0 vdd vdd 0 hold_replica vdd vdd vdd vdd
-+ vdd 0 0 vdd 0 0 0 0
++ 0 0 0 0 hold_replica 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd
 + hit0 hit1 hit2 hit3 hit4 hit5 hit6 hit7 hit_replica pixel_stack
 xspad0 vex anode0 trigger0 spad
 xspad3 vex anode3 trigger3 spad
