@@ -206,23 +206,27 @@ Kick into the bias line            6.0 fC            10.1 fC
 The stack testbench (``benches/pixel_stack.spice``, rows ``stack_match_1v0`` and
 ``stack_match_2v0`` of ``signoff run signoff/pixel_stack.toml``) feeds bias from a copy of the
 pixel sink at the typical calibrated current (19.1 uA at vex 1.0 V, 37.4 uA at 2.0 V), charges
-the replica for one cycle and then fires pixel 0 and pixel 3 in turn. Dead times, and each
-pixel against the replica (extracted stack, no mismatch):
+the replica for one cycle and then fires pixel 0 and pixel 3 in turn, with the six other live
+pixels unmasked and idle, as after a calibration. Dead times, and each pixel against the replica
+(extracted stack, no mismatch):
 
 =========  =====  ========  =====================  =====================
 Corner     vex    Replica   Pixel 0                Pixel 3
 =========  =====  ========  =====================  =====================
-typical    1.0 V  99.07 ns  98.01 ns, -1.070%      98.02 ns, -1.064%
-slow_cold  1.0 V  98.77 ns  97.66 ns, -1.127%      97.66 ns, -1.126%
-fast_hot   1.0 V  99.32 ns  98.28 ns, -1.045%      98.28 ns, -1.043%
-typical    2.0 V  98.69 ns  99.66 ns, +0.982%      99.66 ns, +0.984%
-slow_cold  2.0 V  98.63 ns  99.16 ns, +0.546%      99.17 ns, +0.548%
-fast_hot   2.0 V  98.79 ns  99.78 ns, +1.012%      99.79 ns, +1.016%
+typical    1.0 V  99.05 ns  97.93 ns, -1.134%      97.93 ns, -1.131%
+slow_cold  1.0 V  98.75 ns  97.68 ns, -1.090%      97.68 ns, -1.088%
+fast_hot   1.0 V  99.29 ns  98.20 ns, -1.098%      98.20 ns, -1.094%
+typical    2.0 V  98.69 ns  99.18 ns, +0.497%      99.18 ns, +0.499%
+slow_cold  2.0 V  98.62 ns  99.09 ns, +0.472%      99.09 ns, +0.474%
+fast_hot   2.0 V  98.78 ns  99.71 ns, +0.945%      99.71 ns, +0.951%
 =========  =====  ========  =====================  =====================
 
 The rows hold -1.9 to -0.6% at vex 1.0 V, where the pixel starts from the quenched level below
 vex, and -0.25 to 1.2% at 2.0 V, the column's dead_time_match bound. Before each pixel fires the
-bias line is within 0.2 mV of its level before the replica's charge.
+bias line is within 0.24 mV of its level before the replica's charge. With the six other live
+pixels masked, their sinks off, the pixels ran 0.07 to 0.49% longer against the replica at vex
+2.0 V (+0.98% at typical) in an earlier run of the same testbench, so the stack testbench and
+pixel_match keep the idle pixels on the bias line.
 
 The simulated anode carries about 50 fF more p+ junction than the drawn tile, because the
 extracted netlist counts the compensation device's diffusion twice (see the design failure
@@ -231,8 +235,7 @@ notes). The pixel and the replica are the same tile, so their matching is not mo
 Run cost
 --------
 
-``signoff run signoff/pixel_stack.toml -j 2`` took 248 CPU-seconds (user and system), of which
-the six runs of the stack testbench take about 200 (203 CPU-seconds in ``signoff sim
-signoff/pixel_stack.toml pixel_stack -j 2``, about 34 s a run). The pixel testbench on the extracted tile took 74
+``signoff run signoff/pixel_stack.toml -j 2`` took 237 CPU-seconds (user and system), of which
+the six runs of the stack testbench took about 200, about 34 s a run. The pixel testbench on the extracted tile took 74
 CPU-seconds for both excess levels. A column run now simulates nine extracted tiles of 48
 devices, 432 against the 369 of nine schematic pixels.
