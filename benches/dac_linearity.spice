@@ -31,9 +31,11 @@ xsink drain bias 0 0 sg13_hv_nmos w=8u l=2u ng=2
 .options method=gear reltol=1e-5 abstol=1e-13
 
 * starting voltages near the typical operating point spare every op its gmin stepping, which a
-* .dc sweep needs at nearly every code
+* .dc sweep needs at nearly every code. The steering nodes are set too, because with one-finger
+* switches every op takes gmin stepping without them.
 .nodeset v(iref)=0.84 v(bias)=0.81 v(x1.cascode)=1.72 v(x1.sum)=2.37 v(x1.dump)=2.04
-+ v(x1.stack)=0.84 v(x1.copy)=2.35
++ v(x1.stack)=0.84 v(x1.copy)=2.35 v(x1.steer_base)=2.16 v(x1.steer_0)=2.0 v(x1.steer_1)=2.0
++ v(x1.steer_2)=2.0 v(x1.steer_3)=2.0 v(x1.steer_4)=2.0 v(x1.steer_5)=2.0 v(x1.steer_6)=2.0
 
 .control
 let current = vector(128)

@@ -30,9 +30,11 @@ xsink drain bias 0 0 sg13_hv_nmos w=8u l=2u ng=2
 
 .options method=gear reltol=1e-5 abstol=1e-13
 
-* starting voltages near the typical operating point spare every op its gmin stepping
+* starting voltages near the typical operating point, the steering nodes included, spare every op
+* its gmin stepping
 .nodeset v(iref)=0.84 v(bias)=0.81 v(x1.cascode)=1.72 v(x1.sum)=2.37 v(x1.dump)=2.04
-+ v(x1.stack)=0.84 v(x1.copy)=2.35
++ v(x1.stack)=0.84 v(x1.copy)=2.35 v(x1.steer_base)=2.16 v(x1.steer_0)=2.0 v(x1.steer_1)=2.0
++ v(x1.steer_2)=2.0 v(x1.steer_3)=2.0 v(x1.steer_4)=2.0 v(x1.steer_5)=2.0 v(x1.steer_6)=2.0
 
 .control
 * a binary-weighted dac has seven distinct steps, one per carry: code 2^k - 1 to 2^k

@@ -17,6 +17,7 @@ C {ipin.sym} -400 -40 0 0 {name=p10 lab=code6}
 C {opin.sym} -400 0 0 0 {name=p11 lab=bias}
 T {every unit and its cascode are instances of their own, so each unit takes its own mismatch draw} -400 -820 0 0 0.25 0.25 {}
 T {every unit conducts at every code and its current is steered to sum or dump, which keeps code-dependent charge off the reference and the cascode line} -400 -780 0 0 0.25 0.25 {}
+T {each steering switch is one 1u finger. The unit's cascode keeps the switch's drop off the unit, so the switch only has to leave that cascode saturated. At code 127 and slow_cold, leg 6's cascode keeps 0.62 V against the 0.11 V it needs. Drops beside the switches are from an operating point of this schematic at slow_cold} -400 -740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR[14:0] l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p12 lab=iref}
 C {lab_pin.sym} -20 0 0 1 {name=p13 lab=iref}
@@ -51,12 +52,12 @@ C {lab_pin.sym} 320 -30 0 1 {name=p32 lab=stack}
 C {lab_pin.sym} 280 0 0 1 {name=p33 lab=stack}
 C {lab_pin.sym} 320 30 0 1 {name=p34 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=p35 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=M7 l=0.45u w=0.5u ng=1 m=28 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=p36 lab=sum}
 C {lab_pin.sym} 880 -300 0 1 {name=p37 lab=vdd}
 C {lab_pin.sym} 920 -270 0 1 {name=p38 lab=steer_base}
 C {lab_pin.sym} 920 -300 0 1 {name=p39 lab=vss}
-T {always on, matches the stack of a steered leg} 960 -320 0 0 0.2 0.2 {}
+T {always on, the same 1u switch as a steered leg: 22 mV at 4.7 uA, code 127} 960 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -150 0 0 {name=MBC[27:0] l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 1 {name=p40 lab=steer_base}
 C {lab_pin.sym} 880 -150 0 1 {name=p41 lab=cascode}
@@ -69,16 +70,18 @@ C {lab_pin.sym} 880 0 0 1 {name=p45 lab=iref}
 C {lab_pin.sym} 920 30 0 1 {name=p46 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=p47 lab=vss}
 T {unit: 0.5u x 8u in moderate inversion (Vov near 0.2 V) for matching; base leg of 28 units sets code 0 near 9.5 uA} 960 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -300 0 0 {name=M10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -300 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=p48 lab=sum}
 C {lab_pin.sym} 1580 -300 0 1 {name=p49 lab=code0}
 C {lab_pin.sym} 1620 -270 0 1 {name=p50 lab=steer_0}
 C {lab_pin.sym} 1620 -300 0 1 {name=p51 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -300 0 0 {name=M11 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1u: 0.8 mV at 0.17 uA, code 127} 1660 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -300 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -330 0 1 {name=p52 lab=dump}
 C {lab_pin.sym} 1880 -300 0 1 {name=p53 lab=code_b0}
 C {lab_pin.sym} 1920 -270 0 1 {name=p54 lab=steer_0}
 C {lab_pin.sym} 1920 -300 0 1 {name=p55 lab=vss}
+T {1u: 1.0 mV at 0.17 uA, code 0} 1960 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -600 0 0 {name=M12 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -630 0 1 {name=p56 lab=vdd}
 C {lab_pin.sym} 1880 -600 0 1 {name=p57 lab=code0}
@@ -89,7 +92,6 @@ C {lab_pin.sym} 1920 -480 0 1 {name=p60 lab=code_b0}
 C {lab_pin.sym} 1880 -450 0 1 {name=p61 lab=code0}
 C {lab_pin.sym} 1920 -420 0 1 {name=p62 lab=vss}
 C {lab_pin.sym} 1920 -450 0 1 {name=p63 lab=vss}
-T {steering pair at unit density gives every leg the same drop} 1660 -360 0 0 0.2 0.2 {}
 T {local inverter for the dump switch, a few fF on the code line} 1960 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -150 0 0 {name=MC0 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -180 0 1 {name=p64 lab=steer_0}
@@ -101,16 +103,18 @@ C {lab_pin.sym} 1620 -30 0 1 {name=p68 lab=mid0}
 C {lab_pin.sym} 1580 0 0 1 {name=p69 lab=iref}
 C {lab_pin.sym} 1620 30 0 1 {name=p70 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=p71 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -300 0 0 {name=M16 l=0.45u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -300 0 0 {name=M16 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -330 0 1 {name=p72 lab=sum}
 C {lab_pin.sym} 2280 -300 0 1 {name=p73 lab=code1}
 C {lab_pin.sym} 2320 -270 0 1 {name=p74 lab=steer_1}
 C {lab_pin.sym} 2320 -300 0 1 {name=p75 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -300 0 0 {name=M17 l=0.45u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+T {1u: 1.6 mV at 0.33 uA, code 127} 2360 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -300 0 0 {name=M17 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -330 0 1 {name=p76 lab=dump}
 C {lab_pin.sym} 2580 -300 0 1 {name=p77 lab=code_b1}
 C {lab_pin.sym} 2620 -270 0 1 {name=p78 lab=steer_1}
 C {lab_pin.sym} 2620 -300 0 1 {name=p79 lab=vss}
+T {1u: 1.9 mV at 0.33 uA, code 0} 2660 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -600 0 0 {name=M18 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -630 0 1 {name=p80 lab=vdd}
 C {lab_pin.sym} 2580 -600 0 1 {name=p81 lab=code1}
@@ -131,16 +135,18 @@ C {lab_pin.sym} 2320 -30 0 1 {name=p92 lab=mid1[1:0]}
 C {lab_pin.sym} 2280 0 0 1 {name=p93 lab=iref}
 C {lab_pin.sym} 2320 30 0 1 {name=p94 lab=vss}
 C {lab_pin.sym} 2320 0 0 1 {name=p95 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -300 0 0 {name=M22 l=0.45u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -300 0 0 {name=M22 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -330 0 1 {name=p96 lab=sum}
 C {lab_pin.sym} 2980 -300 0 1 {name=p97 lab=code2}
 C {lab_pin.sym} 3020 -270 0 1 {name=p98 lab=steer_2}
 C {lab_pin.sym} 3020 -300 0 1 {name=p99 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -300 0 0 {name=M23 l=0.45u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+T {1u: 3.2 mV at 0.67 uA, code 127} 3060 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -300 0 0 {name=M23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 -330 0 1 {name=p100 lab=dump}
 C {lab_pin.sym} 3280 -300 0 1 {name=p101 lab=code_b2}
 C {lab_pin.sym} 3320 -270 0 1 {name=p102 lab=steer_2}
 C {lab_pin.sym} 3320 -300 0 1 {name=p103 lab=vss}
+T {1u: 3.9 mV at 0.67 uA, code 0} 3360 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -600 0 0 {name=M24 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -630 0 1 {name=p104 lab=vdd}
 C {lab_pin.sym} 3280 -600 0 1 {name=p105 lab=code2}
@@ -161,16 +167,18 @@ C {lab_pin.sym} 3020 -30 0 1 {name=p116 lab=mid2[3:0]}
 C {lab_pin.sym} 2980 0 0 1 {name=p117 lab=iref}
 C {lab_pin.sym} 3020 30 0 1 {name=p118 lab=vss}
 C {lab_pin.sym} 3020 0 0 1 {name=p119 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -300 0 0 {name=M28 l=0.45u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -300 0 0 {name=M28 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 -330 0 1 {name=p120 lab=sum}
 C {lab_pin.sym} 3680 -300 0 1 {name=p121 lab=code3}
 C {lab_pin.sym} 3720 -270 0 1 {name=p122 lab=steer_3}
 C {lab_pin.sym} 3720 -300 0 1 {name=p123 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4000 -300 0 0 {name=M29 l=0.45u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+T {1u: 6.4 mV at 1.3 uA, code 127} 3760 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 -300 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -330 0 1 {name=p124 lab=dump}
 C {lab_pin.sym} 3980 -300 0 1 {name=p125 lab=code_b3}
 C {lab_pin.sym} 4020 -270 0 1 {name=p126 lab=steer_3}
 C {lab_pin.sym} 4020 -300 0 1 {name=p127 lab=vss}
+T {1u: 7.7 mV at 1.3 uA, code 0} 4060 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -600 0 0 {name=M30 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -630 0 1 {name=p128 lab=vdd}
 C {lab_pin.sym} 3980 -600 0 1 {name=p129 lab=code3}
@@ -191,16 +199,18 @@ C {lab_pin.sym} 3720 -30 0 1 {name=p140 lab=mid3[7:0]}
 C {lab_pin.sym} 3680 0 0 1 {name=p141 lab=iref}
 C {lab_pin.sym} 3720 30 0 1 {name=p142 lab=vss}
 C {lab_pin.sym} 3720 0 0 1 {name=p143 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4400 -300 0 0 {name=M34 l=0.45u w=0.5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 -300 0 0 {name=M34 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -330 0 1 {name=p144 lab=sum}
 C {lab_pin.sym} 4380 -300 0 1 {name=p145 lab=code4}
 C {lab_pin.sym} 4420 -270 0 1 {name=p146 lab=steer_4}
 C {lab_pin.sym} 4420 -300 0 1 {name=p147 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4700 -300 0 0 {name=M35 l=0.45u w=0.5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+T {1u: 13 mV at 2.7 uA, code 127} 4460 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4700 -300 0 0 {name=M35 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4720 -330 0 1 {name=p148 lab=dump}
 C {lab_pin.sym} 4680 -300 0 1 {name=p149 lab=code_b4}
 C {lab_pin.sym} 4720 -270 0 1 {name=p150 lab=steer_4}
 C {lab_pin.sym} 4720 -300 0 1 {name=p151 lab=vss}
+T {1u: 15 mV at 2.7 uA, code 0} 4760 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -600 0 0 {name=M36 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4720 -630 0 1 {name=p152 lab=vdd}
 C {lab_pin.sym} 4680 -600 0 1 {name=p153 lab=code4}
@@ -221,16 +231,18 @@ C {lab_pin.sym} 4420 -30 0 1 {name=p164 lab=mid4[15:0]}
 C {lab_pin.sym} 4380 0 0 1 {name=p165 lab=iref}
 C {lab_pin.sym} 4420 30 0 1 {name=p166 lab=vss}
 C {lab_pin.sym} 4420 0 0 1 {name=p167 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5100 -300 0 0 {name=M40 l=0.45u w=0.5u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 -300 0 0 {name=M40 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5120 -330 0 1 {name=p168 lab=sum}
 C {lab_pin.sym} 5080 -300 0 1 {name=p169 lab=code5}
 C {lab_pin.sym} 5120 -270 0 1 {name=p170 lab=steer_5}
 C {lab_pin.sym} 5120 -300 0 1 {name=p171 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5400 -300 0 0 {name=M41 l=0.45u w=0.5u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
+T {1u: 25 mV at 5.3 uA, code 127} 5160 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 -300 0 0 {name=M41 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 -330 0 1 {name=p172 lab=dump}
 C {lab_pin.sym} 5380 -300 0 1 {name=p173 lab=code_b5}
 C {lab_pin.sym} 5420 -270 0 1 {name=p174 lab=steer_5}
 C {lab_pin.sym} 5420 -300 0 1 {name=p175 lab=vss}
+T {1u: 30 mV at 5.3 uA, code 0} 5460 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -600 0 0 {name=M42 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 -630 0 1 {name=p176 lab=vdd}
 C {lab_pin.sym} 5380 -600 0 1 {name=p177 lab=code5}
@@ -251,16 +263,18 @@ C {lab_pin.sym} 5120 -30 0 1 {name=p188 lab=mid5[31:0]}
 C {lab_pin.sym} 5080 0 0 1 {name=p189 lab=iref}
 C {lab_pin.sym} 5120 30 0 1 {name=p190 lab=vss}
 C {lab_pin.sym} 5120 0 0 1 {name=p191 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5800 -300 0 0 {name=M46 l=0.45u w=0.5u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 -300 0 0 {name=M46 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5820 -330 0 1 {name=p192 lab=sum}
 C {lab_pin.sym} 5780 -300 0 1 {name=p193 lab=code6}
 C {lab_pin.sym} 5820 -270 0 1 {name=p194 lab=steer_6}
 C {lab_pin.sym} 5820 -300 0 1 {name=p195 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6100 -300 0 0 {name=M47 l=0.45u w=0.5u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X}
+T {1u: 49 mV at 10.7 uA, code 127} 5860 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6100 -300 0 0 {name=M47 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6120 -330 0 1 {name=p196 lab=dump}
 C {lab_pin.sym} 6080 -300 0 1 {name=p197 lab=code_b6}
 C {lab_pin.sym} 6120 -270 0 1 {name=p198 lab=steer_6}
 C {lab_pin.sym} 6120 -300 0 1 {name=p199 lab=vss}
+T {1u: 58 mV at 10.7 uA, code 0} 6160 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6100 -600 0 0 {name=M48 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 6120 -630 0 1 {name=p200 lab=vdd}
 C {lab_pin.sym} 6080 -600 0 1 {name=p201 lab=code6}

@@ -1,4 +1,4 @@
-
+# the dac cell: unit array with its dummy ring, buses, steering rows, inverters and the PMOS mirror block
 set gds [expr {[info exists env(DAC_GDS)] ? $env(DAC_GDS) : "build/layout/dac.gds"}]
 
 # placement map, top row first
@@ -81,9 +81,7 @@ set IP  [mk sg13_hv_pmos w 2 l 0.45 topc 0 botc 1]
 set P4  [mk sg13_hv_pmos w 4 l 2 topc 1 botc 0]
 set P2  [mk sg13_hv_pmos w 2 l 2 topc 1 botc 0]
 set N54 [mk sg13_hv_nmos w 4 l 2 nf 2 conn_gates 1 topc 1 botc 0]
-foreach nf {1 2 4 8 16 28 32 64} {
-    set SW($nf) [mk sg13_hv_nmos w 0.5 l 0.45 nf $nf conn_gates 1 topc 1 botc 0]
-}
+set SW  [mk sg13_hv_nmos w 1 l 0.45 topc 1 botc 0]
 
 load dac
 box 0 0 0 0
@@ -229,24 +227,19 @@ set xsum 136.35
 set xdump 139.65
 set blocked [list $xcas $xcopy]
 
-# a steering device of nf fingers with its diffusion from xl; its drains go up to the row's rail, its sources
-# down to a rail of their own, its gate strip left to xg
-proc steer {nf xl yc xg} {
+# a steering switch with its diffusion from xl and its top edge 0.25 above yc; its drain goes up to the row's
+# rail, its source down to a rail of its own, its gate strip left to xg
+proc steer {xl yc xg} {
     global SW
-    set xc [expr {$xl + 0.15 + $nf * 0.415}]
-    place $SW($nf) $xc $yc
-    set xs {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$xc + ($k - $nf / 2.) * 0.83}]
-        via 1 $x [expr {$yc - 0.095}] {0.13 0.1} {0.1 0.1}
-        if {$k % 2 == 0} {
-            V m2 $x [expr {$yc - 0.245}] [expr {$yc + 0.95}] 0.2
-        } else {
-            V m2 $x [expr {$yc - 1.0}] [expr {$yc + 0.055}] 0.2
-            lappend xs $x
-        }
-    }
-    H m1 [expr {$xg - 0.15}] [expr {$xc + $nf * 0.415}] [expr {$yc + 0.375}] 0.16
+    set xc [expr {$xl + 0.565}]
+    place $SW $xc [expr {$yc - 0.25}]
+    set xd [expr {$xc - 0.415}]
+    set xs [expr {$xc + 0.415}]
+    via 1 $xd [expr {$yc - 0.095}] {0.13 0.1} {0.1 0.1}
+    V m2 $xd [expr {$yc - 0.245}] [expr {$yc + 0.95}] 0.2
+    via 1 $xs [expr {$yc - 0.095}] {0.13 0.1} {0.1 0.1}
+    V m2 $xs [expr {$yc - 1.0}] [expr {$yc + 0.055}] 0.2
+    H m1 [expr {$xg - 0.15}] $xs [expr {$yc + 0.375}] 0.16
     via 1 $xg [expr {$yc + 0.375}] {0.15 0.105} {0.3 0.15}
     via 2 $xg [expr {$yc + 0.375}] {0.3 0.15} {0.15 0.15}
     return $xs
@@ -265,21 +258,20 @@ proc clear_x {x1 x2 n} {
     error "no clear column for bus $n between $x1 and $x2"
 }
 
-set cursor 1.0
-set slices {{6 64} {5 32} {4 16} {3 8} {2 4} {1 2} {0 1} {B 28}}
+# the slices end just left of the sum column, which keeps the sum and dump rails short
+set cursor 100.0
 set inv_first {}
-foreach slice $slices {
-    lassign $slice leg nf
+foreach leg {6 5 4 3 2 1 0 B} {
     set xl [expr {$cursor + 3.2}]
-    set xr [expr {$xl + 0.3 + $nf * 0.83}]
+    set xr [expr {$xl + 1.13}]
     set cx [expr {$xl - 2.5}]
     set bx [expr {$xl - 1.3}]
     set n [lsearch $tracknets $leg]
-    set xs [steer $nf $xl $yA $cx]
-    set xj [clear_x [expr {$xl - 0.8}] $xr $n]
+    set xs [steer $xl $yA $cx]
+    set xj [clear_x [expr {$xl - 2.0}] [expr {$xr + 0.2}] $n]
     set ys [list $yA]
     if {$leg ne "B"} {
-        steer $nf $xl $yB $bx
+        steer $xl $yB $bx
         lappend ys $yB
         # inverter: NMOS over row B, PMOS in the well above; input on code_k, output down to the dump gate
         set xi [expr {$bx - 0.415}]
@@ -307,7 +299,7 @@ foreach slice $slices {
     }
     # source rails of both rows, and the column that takes them down to the leg's bus
     foreach y $ys {
-        H m2 [expr {min([lindex $xs 0], $xj) - 0.15}] [expr {max([lindex $xs end], $xj) + 0.15}] [expr {$y - 0.9}] 0.2
+        H m2 [expr {min($xs, $xj) - 0.15}] [expr {max($xs, $xj) + 0.15}] [expr {$y - 0.9}] 0.2
         R via2 [expr {$xj - 0.1}] [expr {$y - 1.0}] [expr {$xj + 0.1}] [expr {$y - 0.8}]
     }
     V m3 $xj [expr {[busy $n] - 0.15}] [expr {[lindex $ys end] - 0.75}] 0.2
@@ -315,9 +307,9 @@ foreach slice $slices {
     lappend busx($n) $xj
     set cursor $xr
 }
-if {$cursor > $xright - 1.0} {error "the steering rows run into the tap column"}
+if {$cursor > $xsum - 0.7} {error "the steering rows run into the sum column"}
 # drain rails: sum along row A, dump along row B
-H m2 [expr {$inv_first - 2.0}] [expr {$cursor + 0.2}] [expr {$yA + 0.85}] 0.2
+H m2 [expr {$inv_first - 2.0}] [expr {$xsum + 0.15}] [expr {$yA + 0.85}] 0.2
 H m2 [expr {$inv_first - 2.0}] [expr {$xdump + 0.15}] [expr {$yB + 0.85}] 0.2
 
 # pmos block: 1:2 mirror and dump diode interdigitated, end dummies, then M3 and M4
