@@ -6,8 +6,8 @@ that places the kit's device generators (``sg13g2::sg13_hv_nmos`` and ``sg13g2::
 through ``magic::gencell_makecell``) and lays straight straps between them. ``make layout``
 writes ``build/layout/dac.gds``; ``make plots`` draws ``doc/plots/dac_array.png`` from it with
 ``scripts/dac_array_png.py``. ``cells/dac.sch`` is the LVS reference and is drawn as it stands:
-every unit and its cascode is a device of its own, and each steering switch of ``m`` = 2^k is
-drawn as 2^k fingers of 0.5u/0.45u, which LVS merges into the schematic's device.
+every unit and its cascode is a device of its own, and every steering switch (M7 included) is
+one finger of 1u/0.45u, as in the schematic.
 
 .. image:: plots/dac_array.png
 
@@ -23,10 +23,11 @@ From the bottom up (the whole cell is about 167 um by 68 um):
   A row of substrate taps runs under every row of sites and above the top one, joined by a tap
   column at each side.
 * The buses, above the array.
-* Row A: the sum-side switches of legs 6 to 0 and the base leg's M7 (28 fingers, gate on vdd).
-  Row B: the dump-side switches of legs 6 to 0, each above its sum-side switch. Above them, each
-  leg's local inverter (PMOS 2u/0.45u over NMOS 1u/0.45u) at the left of its switches, and the
-  vdd tap rail.
+* Row A: the sum-side switches of legs 6 to 0 and the base leg's M7 (gate on vdd), in slices
+  4.33 um apart that end just left of the sum column, which keeps the sum and dump rails short.
+  Row B: the dump-side switches of legs 6 to 0, each above its sum-side switch. Above them,
+  each leg's local inverter (PMOS 2u/0.45u over NMOS 1u/0.45u) at the left of its switches, and
+  the vdd tap rail.
 * The PMOS block above the inverters, sharing their well and tap rail: the 1:2 mirror (M52, M53)
   and the dump diode (M55) interdigitated between two end dummies, then M3 and M4. M54, the
   master diode that drives bias, sits beside the block on the right-hand tap column.
@@ -79,12 +80,17 @@ What matches what, and why
   with the same contacts at the same distance from its gate, so the empty slot changes nothing
   that the unit's model sees.
 * The ring of dummies gives the outer units the same neighbours as the inner ones. The 60 ring
-  dummies and the one inside cost 61 of the 720 transistors of the extracted netlist.
+  dummies and the one inside cost 61 of the 453 transistors of the extracted netlist.
 * The PMOS mirror row is ``dummy M53 M52 M55 M53 M53 M55 M52 M53 dummy``: M52 (the summing
   diode) and M53 (its 1:2 copy into the master diode) share one centroid, so the 1:2 ratio that
   sets the sink current holds under a gradient, and the dump diode M55 sits between them so that
   both mirror devices see the same neighbours.
-* The steering switches sit outside the array: they carry no matching, only switching.
+* The steering switches sit outside the array: they carry no matching, only switching. Each
+  unit's own cascode keeps the switch's drop off the unit, so a switch need not scale with its
+  leg and only has to leave the cascode saturated. The headroom is smallest at slow_cold, where
+  leg 6's switch drops 49 mV at code 127 and its cascode keeps 0.62 V against the 0.11 V that it
+  needs (operating point of the schematic with the dac testbench's sinks). The drop of every
+  switch is written beside it in the schematic.
 
 Wiring and shielding
 --------------------
@@ -116,31 +122,34 @@ Net        Wiring (fF)   To vss     Largest couplings
 =========  ============  =========  ===============================================
 bias       13.8          4.8        sum 4.3, dump 1.9, vdd 1.6
 iref       738           623        cascode 72, stack 5.6, steer_6 3.8, steer_5 1.9
-cascode    406           297        iref 72, steer_6 11.0, steer_5 5.5, steer_base 4.8
+cascode    406           297        iref 72, steer_6 11.0, steer_5 5.5, steer_base 4.7
+sum        22.4          3.3        vdd 9.2, bias 4.3, dump 0.8
+dump       14.0          3.9        vdd 3.8, bias 1.9, sum 0.8
 =========  ============  =========  ===============================================
 
 Most of iref's load is the Metal1 gate lines under the vss sheet; it is static, since every unit
 conducts at every code. bias is the dac's own part of that net; the column adds its sinks and
 wiring. All the steered nets together couple 9.6 fF into iref and 26.6 fF into the cascode line.
+The steered nets carry 12 fF (steer_0) to 106 fF (steer_6) each.
 
-The dac testbench on the extracted netlist (``signoff sim signoff/dac.toml dac``, one corner a
-run) gives the range and the error 60 ns after the code edge of the steps 64 to 96 and 0 to 64:
+The dac testbench on the extracted netlist (dac row of ``signoff run signoff/dac.toml``, one
+corner a run) gives the range and the error in LSB after the code edge of the steps 64 to 96 and
+0 to 64:
 
-==========  ===========  =============  ==================  ==================
-Corner      Code 0 (uA)  Code 127 (uA)  64 to 96 (LSB)      0 to 64 (LSB)
-==========  ===========  =============  ==================  ==================
-typical     9.477        51.669         -0.43               -0.13
-slow_cold   9.427        51.505         -0.32               -0.01
-fast_hot    9.525        51.822         -0.57               -0.30
-==========  ===========  =============  ==================  ==================
+==========  ===========  =============  ===============  ================  ==============
+Corner      Code 0 (uA)  Code 127 (uA)  64 to 96, 60 ns  64 to 96, 120 ns  0 to 64, 60 ns
+==========  ===========  =============  ===============  ================  ==============
+typical     9.477        51.670         -0.18            -0.10             0.13
+slow_cold   9.426        51.505         -0.18            -0.09             0.13
+fast_hot    9.524        51.822         -0.18            -0.10             0.11
+==========  ===========  =============  ===============  ================  ==============
 
-Both range rows hold at every corner. The settling is slower than the schematic's (-0.03 LSB
-at typical), because the wiring of the steered nets (74 to 129 fF on each of the four largest
-legs) loads the summing and dump diodes. The error falls to -0.15 LSB by 120 ns and -0.08 LSB by
-180 ns (typical), and the column chose the same codes with the drawn array as with the
-schematic at all three corners and both excess levels.
+Both range rows hold at every corner. The settling is slower than the schematic's (-0.01 LSB
+60 ns after the 64 to 96 step, ``signoff sim signoff/dac.toml dac --schematic``, typical),
+because of the wiring capacitance that the extracted netlist adds. The error of the 64 to 96
+step falls to -0.06 LSB by 180 ns (typical), and the other steps of the testbench leave at most
+0.13 LSB at 60 ns (0 to 64, slow_cold).
 
-The extracted netlist holds 720 transistors against the schematic's 384 instances: 186 units,
-163 cascodes, 61 dummies, 282 steering fingers (2 x 127 and M7's 28), M54's 2 fingers, 14 in the
-inverters and 12 PMOS in the mirror block. The column run at slow_cold and vex 1.0 V took 9.8
-CPU-minutes with the drawn array (column testbench, KLU).
+The extracted netlist holds 453 transistors against the schematic's 384 instances: 186 units,
+163 cascodes, 61 dummies, 15 steering switches, M54's 2 fingers, 14 in the inverters and 12 PMOS
+in the mirror block.

@@ -240,3 +240,16 @@ took 38 CPU-minutes, and the whole of ``.ci/run`` 184 and 191 CPU-minutes in two
 150 (31 to 34 minutes on 8 cores, so about 95 on 2). Not tried yet: fewer pixel_match runs cannot be had, because its 40
 samples are the specification's, but its seven masked pixels and the 120 ns before the pixel
 fires cost about a third of each run.
+
+Operating points slowed by one-finger switches
+----------------------------------------------
+
+With every steering switch one finger of 1u/0.45u, each operating point of the dac_linearity
+and dac_monotonic testbenches went through gmin stepping from the nodesets near the typical
+point. In a signoff run of signoff/dac.toml (extracted) the linearity run took 6.6 minutes and
+the 40 carry runs 19.6, against 3.7 and 8.4 with switches of 2^k fingers. The steering nodes
+had no nodeset of their own. Nodesets near their typical values at code 0 (2.0 V on steer_0 to
+steer_6, 2.16 V on steer_base) remove the stepping and leave every figure unchanged, and the
+same runs now take 2.3 and 4.9 minutes. A nodeset of 2.34 V on steer_base, 30 mV below the
+summing node, still left 25 of the 40 schematic samples of dac_monotonic stepping (11 of them
+at every code), so the value must allow for M7's drop (0.21 V at code 0, typical).
