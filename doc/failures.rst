@@ -1,5 +1,5 @@
 Design failures
-===============
+========
 
 Each entry is a failure met while the column was designed, with its cause and the fix.
 Figures come from schematic runs at the typical corner unless an entry says otherwise.
@@ -140,12 +140,12 @@ its terminals on vdd, where clk_n rests between strobes. The pixel now tracks th
 0.01 ns over the whole ramp. What remains is the avalanche time against the pixel's lower start,
 which the budget expects (pixel_match, no mismatch, typical calibrated codes 29 and 84):
 
-=======  =======  =========  ========
+=======  =======  =========  =
 vex      typical  slow_cold  fast_hot
-=======  =======  =========  ========
+=======  =======  =========  =
 1.0 V    -1.02%   -1.06%     -1.46%
 2.0 V    +0.68%   +0.24%     +0.75%
-=======  =======  =========  ========
+=======  =======  =========  =
 
 The search's decisions had put the comparator's threshold 8 to 21 mV above the tap at vex 2.0 V.
 This is a lag, not an offset. In the column the tap lies within 0.1 mV of its DC level before
@@ -171,13 +171,13 @@ same at every resistor corner. Dead time is still measured at 20% of vex. A tap 
 tried first and left fast_hot at vex 1.0 V on 97.96 ns (code 30), with that code kept by only
 0.03 ns. With the tap at 19.63% the column gives (schematic, no mismatch, code in parentheses):
 
-=========  =============  ==============
+=========  =============  =======
 Corner     vex 1.0 V      vex 2.0 V
-=========  =============  ==============
+=========  =============  =======
 typical    99.81 ns (29)  101.77 ns (84)
 slow_cold  99.69 ns (29)  100.80 ns (85)
 fast_hot   99.63 ns (29)  100.54 ns (85)
-=========  =============  ==============
+=========  =============  =======
 
 DAC settling lost to wiring
 ---------------------------
@@ -289,3 +289,16 @@ fell from 109.01 to 106.74 ns (typical, extracted tile), about 50 fF of anode ca
 the silicon does not have. The replica is the same tile, so matching and calibration are not
 moved, but the current that calibration finds on the extracted tile is about 2% above what the
 drawn junctions need. The extraction is the sign-off tool's, so the figures stand as extracted.
+
+Operating points slowed by one-finger switches
+----------------------------------------------
+
+With every steering switch one finger of 1u/0.45u, each operating point of the dac_linearity
+and dac_monotonic testbenches went through gmin stepping from the nodesets near the typical
+point. In a signoff run of signoff/dac.toml (extracted) the linearity run took 6.6 minutes and
+the 40 carry runs 19.6, against 3.7 and 8.4 with switches of 2^k fingers. The steering nodes
+had no nodeset of their own. Nodesets near their typical values at code 0 (2.0 V on steer_0 to
+steer_6, 2.16 V on steer_base) remove the stepping and leave every figure unchanged, and the
+same runs now take 2.3 and 4.9 minutes. A nodeset of 2.34 V on steer_base, 30 mV below the
+summing node, still left 25 of the 40 schematic samples of dac_monotonic stepping (11 of them
+at every code), so the value must allow for M7's drop (0.21 V at code 0, typical).
