@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 
 Each entry is a failure met while the column was designed, with its cause and the fix.
 Figures come from schematic runs at the typical corner unless an entry says otherwise.
@@ -140,12 +140,12 @@ its terminals on vdd, where clk_n rests between strobes. The pixel now tracks th
 0.01 ns over the whole ramp. What remains is the avalanche time against the pixel's lower start,
 which the budget expects (pixel_match, no mismatch, typical calibrated codes 29 and 84):
 
-=======  =======  =========  =
+=======  =======  =========  ========
 vex      typical  slow_cold  fast_hot
-=======  =======  =========  =
+=======  =======  =========  ========
 1.0 V    -1.02%   -1.06%     -1.46%
 2.0 V    +0.68%   +0.24%     +0.75%
-=======  =======  =========  =
+=======  =======  =========  ========
 
 The search's decisions had put the comparator's threshold 8 to 21 mV above the tap at vex 2.0 V.
 This is a lag, not an offset. In the column the tap lies within 0.1 mV of its DC level before
@@ -171,13 +171,13 @@ same at every resistor corner. Dead time is still measured at 20% of vex. A tap 
 tried first and left fast_hot at vex 1.0 V on 97.96 ns (code 30), with that code kept by only
 0.03 ns. With the tap at 19.63% the column gives (schematic, no mismatch, code in parentheses):
 
-=========  =============  =======
+=========  =============  ==============
 Corner     vex 1.0 V      vex 2.0 V
-=========  =============  =======
+=========  =============  ==============
 typical    99.81 ns (29)  101.77 ns (84)
 slow_cold  99.69 ns (29)  100.80 ns (85)
 fast_hot   99.63 ns (29)  100.54 ns (85)
-=========  =============  =======
+=========  =============  ==============
 
 DAC settling lost to wiring
 ---------------------------
