@@ -27,19 +27,30 @@ cout out 0 2f
 
 .ic v(out)={vdd}
 .options method=gear reltol=1e-4
-.tran 1n 0.76u
 .save v(inp) v(tap) v(clk_n) v(out)
+
+.csparam half={vdd/2}
+.csparam stop_after={0.43u}
+
+.control
+* the run stops once out has flipped back high after strobe 21, since nothing later is read
+stop when time > $&stop_after when v(out) > $&half
+tran 1n 0.76u
 
 * inp - tap at strobe 21, in periodic steady state, plus 1 mV for every strobe up to the
 * one that flipped out. Half a step is taken off because the flip lands up to one step past the offset.
-.meas tran tmid when v(clk_n)={vdd/2} fall=21
-.meas tran inp_mid find v(inp) when v(clk_n)={vdd/2} fall=21
-.meas tran tap_mid find v(tap) when v(clk_n)={vdd/2} fall=21
-.meas tran tflip when v(out)={vdd/2} rise=1
-.meas tran offset_mv param='1000*(inp_mid-tap_mid)+floor((tflip-tmid)/20n)-0.5'
+meas tran tmid when v(clk_n)=$&half fall=21
+meas tran inp_mid find v(inp) when v(clk_n)=$&half fall=21
+meas tran tap_mid find v(tap) when v(clk_n)=$&half fall=21
+meas tran tflip when v(out)=$&half rise=1
+let offset_mv = 1000*(inp_mid - tap_mid) + floor((tflip - tmid)/20n) - 0.5
+echo "offset_mv = $&offset_mv"
 
 * out starts high, so the first strobe, 16 mV below the tap, gives the decision delay
-.meas tran delay trig v(clk_n) val={vdd/2} fall=1 targ v(out) val={vdd/2} fall=1
-.meas tran delay_ns param='1e9*delay'
+meas tran delay trig v(clk_n) val=$&half fall=1 targ v(out) val=$&half fall=1
+let delay_ns = 1e9*delay
+echo "delay_ns = $&delay_ns"
+quit
+.endc
 
 .end

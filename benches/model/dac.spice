@@ -64,6 +64,10 @@ rmark mark 0 1k
 .nodeset v(iref)={0.84 + 0.27*(3.3 - vdd)} v(xdac.stack)={0.84 + 0.27*(3.3 - vdd)}
 + v(xdac.cascode)={1.72 + 0.57*(3.3 - vdd)} v(xdac.copy)={vdd - 0.95} v(xdac.sum)={vdd - 0.93}
 + v(xdac.dump)={vdd - 1.26} v(bias)={0.81 + 0.23*(3.3 - vdd)}
+* the steering nodes too: with one-finger switches every operating point takes gmin stepping without them
+.nodeset v(xdac.steer_base)={vdd - 1.14} v(xdac.steer_0)={vdd - 1.3} v(xdac.steer_1)={vdd - 1.3}
++ v(xdac.steer_2)={vdd - 1.3} v(xdac.steer_3)={vdd - 1.3} v(xdac.steer_4)={vdd - 1.3}
++ v(xdac.steer_5)={vdd - 1.3} v(xdac.steer_6)={vdd - 1.3}
 .nodeset v(hit)={vdd} v(xpixel.master)={vdd} v(xpixel.master_n)=0 v(xpixel.slave_n)=0 v(xpixel.sense)=0
 + v(xpixel.sense_b)={vdd} v(xpixel.rst_n)={vdd} v(xpixel.hold_n)={vdd} v(xpixel.sink_off)=0
 

@@ -101,6 +101,10 @@ xmasked7 vdd 0 vex anode7 anode7 bias vdd vdd vdd hit7 pixel
 .nodeset v(iref)={0.84 + 0.27*(3.3 - vdd)} v(xdac.stack)={0.84 + 0.27*(3.3 - vdd)}
 + v(xdac.cascode)={1.72 + 0.57*(3.3 - vdd)} v(xdac.copy)={vdd - 0.95} v(xdac.sum)={vdd - 1.0}
 + v(xdac.dump)={vdd - 1.22} v(bias)={0.87 + 0.23*(3.3 - vdd)}
+* the steering nodes too: with one-finger switches every operating point takes gmin stepping without them
+.nodeset v(xdac.steer_base)={vdd - 1.14} v(xdac.steer_0)={vdd - 1.3} v(xdac.steer_1)={vdd - 1.3}
++ v(xdac.steer_2)={vdd - 1.3} v(xdac.steer_3)={vdd - 1.3} v(xdac.steer_4)={vdd - 0.98}
++ v(xdac.steer_5)={vdd - 1.3} v(xdac.steer_6)={vdd - 1.3}
 .nodeset v(xspad.branch)=0 v(xspad.series)=0 v(xspad_replica.branch)=0 v(xspad_replica.series)=0
 .nodeset v(hit)=0 v(xpixel.master)={vdd} v(xpixel.master_n)=0 v(xpixel.slave_n)={vdd}
 .nodeset v(decision)=0 v(xcomparator.qb)={vdd}

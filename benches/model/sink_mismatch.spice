@@ -95,6 +95,10 @@ xpixel32 vdd 0 vex anode32 anode32 bias vdd 0 vdd hit32 pixel
 .nodeset v(iref)={0.84 + 0.27*(3.3 - vdd)} v(xdac.stack)={0.84 + 0.27*(3.3 - vdd)}
 + v(xdac.cascode)={1.72 + 0.57*(3.3 - vdd)} v(xdac.copy)={vdd - 0.95} v(xdac.sum)={vdd - 1.1}
 + v(xdac.dump)={vdd - 1.1} v(bias)={0.96 + 0.23*(3.3 - vdd)}
+* the steering nodes too: with one-finger switches every operating point takes gmin stepping without them
+.nodeset v(xdac.steer_base)={vdd - 1.14} v(xdac.steer_0)={vdd - 1.3} v(xdac.steer_1)={vdd - 1.3}
++ v(xdac.steer_2)={vdd - 1.3} v(xdac.steer_3)={vdd - 1.3} v(xdac.steer_4)={vdd - 1.3}
++ v(xdac.steer_5)={vdd - 0.98} v(xdac.steer_6)={vdd - 1.3}
 
 .control
 set num_threads=1
