@@ -64,20 +64,38 @@ xidle vdd 0 vex anode_idle anode_idle bias vdd 0 0 hit_idle pixel m=7
 
 .save v(anode) v(trigger) v(anode_replica) v(hold) v(bias)
 .options method=gear reltol=1e-4
-.tran 0.5n {t_trigger + 130n}
+
+.csparam half={vdd/2}
+.csparam level={0.2*vex}
+.csparam t_release={t_release}
+.csparam t_trigger={t_trigger}
+
+.control
+* the run stops once the pixel's anode is through 0.2 vex, since nothing later is read
+let armed = t_trigger + 20n
+let finish = t_trigger + 130n
+stop when time > $&armed when v(anode) < $&level
+tran 0.5n $&finish
 
 * dead times
-.meas tran pixel_dead_time trig v(trigger) val=0.5 rise=1
-+ targ v(anode) val={0.2*vex} fall=1 td={t_trigger}
-.meas tran replica_dead_time trig v(hold) val={vdd/2} fall=1 td={t_release - 10n}
-+ targ v(anode_replica) val={0.2*vex} fall=1 td={t_release}
-.meas tran pixel_dead_time_ns param='pixel_dead_time*1e9'
-.meas tran replica_dead_time_ns param='replica_dead_time*1e9'
-.meas tran deviation_pct param='100*(pixel_dead_time - replica_dead_time)/replica_dead_time'
+let early = t_release - 10n
+meas tran pixel_dead_time trig v(trigger) val=0.5 rise=1 targ v(anode) val=$&level fall=1 td=$&t_trigger
+meas tran replica_dead_time trig v(hold) val=$&half fall=1 td=$&early targ v(anode_replica) val=$&level fall=1 td=$&t_release
+let pixel_dead_time_ns = pixel_dead_time * 1e9
+let replica_dead_time_ns = replica_dead_time * 1e9
+let deviation_pct = 100 * (pixel_dead_time - replica_dead_time) / replica_dead_time
+echo "pixel_dead_time_ns = $&pixel_dead_time_ns"
+echo "replica_dead_time_ns = $&replica_dead_time_ns"
+echo "deviation_pct = $&deviation_pct"
 
 * bias line recovery between the two ramps
-.meas tran bias_at_charge find v(bias) at={t_release - 21n}
-.meas tran bias_at_trigger find v(bias) at={t_trigger - 1n}
-.meas tran bias_shift_mv param='(bias_at_trigger - bias_at_charge)*1e3'
+let before_charge = t_release - 21n
+let before_trigger = t_trigger - 1n
+meas tran bias_at_charge find v(bias) at=$&before_charge
+meas tran bias_at_trigger find v(bias) at=$&before_trigger
+let bias_shift_mv = (bias_at_trigger - bias_at_charge) * 1e3
+echo "bias_shift_mv = $&bias_shift_mv"
+quit
+.endc
 
 .end
