@@ -5,8 +5,12 @@ The plan of the column was reviewed before design work by reviewers who saw only
 requirements and the plan, working concrete cases by hand calculation with the kit's device
 data. A second reading of the plan and the specification added the cases R1 and R2. The
 table gives each failing case, its severity, the fix, and the run that covers it with its
-result where it has run. Column and DAC results are from runs with the extracted DAC array
-and the other blocks as schematics, and the rest from schematic runs.
+result where it has run. A second round read the plan's extension to every leaf drawn and to
+the dead-time modes, by hand calculation against the landed project, and found S1 to S5; S6
+came from reading the calibration sequence against the references. Results of DR1 to R2 come
+from runs before the pixel was drawn, with the extracted DAC array of its first drawing and the
+other blocks as schematics. Results of S2 to S5 come from the CI run of ``.ci/run`` on the
+drawn pixel tiles and the DAC with one-finger switches, both extracted.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +128,62 @@ and the other blocks as schematics, and the rest from schematic runs.
        charge leave it on); the replica has the same switch, always on.
      - static_power row, measured with all eight pixels masked and the comparator clock
        stopped: 187 uW (vex 1.0 V) and 249 uW (vex 2.0 V) at typical
+   * - S1
+     - dt_sel read as a signed two-bit number holds -2 to +1, so (5 + dt_sel) x 20 ns gives 60
+       to 120 ns rather than 80 to 140 ns; at 60 ns and vex 2.0 V the search needs 63 uA and
+       saturates at code 127 (about 75 ns, +25%).
+     - breaks the 140 ns setting
+     - A table of strobe cycles (00 to 5, 01 to 6, 10 to 7, 11 to 4).
+     - open: the dead-time settings and recalibration are not built yet
+   * - S2
+     - Eleven identical tiles with the dummy gates tied inside: the replica carries its
+       dummies as well as the comparator's input devices and its route to the comparator, 26
+       to 50 fF more than a live anode, and every pixel runs 1.5 to 2% short.
+     - costs 2% of margin
+     - The dummy gates leave the tile and are tied outside it, to the anode in a live tile and
+       to vdd in the replica's; the replica's total anode load, route included, within 5 fF of
+       a live anode's.
+     - stack extraction: a live anode carries {live_anode} fF of wiring, the replica {replica_anode}
+       fF plus 6.3 fF for an assumed 100 um route, 0.55 fF below; stack_match rows
+       ({stack_1v} at vex 1.0 V, {stack_2v} at 2.0 V) and dead_time_match ({match_2v}), on
+       the extracted tiles
+   * - S3
+     - A stack drawn as the only leaf can only be simulated whole, so the shortened column,
+       pixel_match and the modes' short column would run on a bare pixel schematic.
+     - two specification rows on an unloaded schematic
+     - The tile is the column's leaf, with its rails across it so that abutted tiles are the
+       stack, which has its own configuration.
+     - signoff/column.toml gives the pixel its layout, so every testbench of the column
+       simulates the extracted tile; signoff/pixel_stack.toml checks the stack (DRC, LVS,
+       extraction, two rows, a planted layout fault)
+   * - S4
+     - During a search busy holds every live anode at vex with its sink on, so up to 0.4 mA
+       flows in vss and vex; 1 mV of vss rise at the replica tile lowers its current by 0.6
+       to 0.8%, which no capacitance-only extraction shows.
+     - costs 0.6% of margin, untested
+     - Each live sink follows its hold (mask or busy), so only the replica's sink conducts
+       during a search; the mask level shifters are gone. This replaces the fix of R2, where
+       mask alone switched the sink. The rails' drop to the replica tile is calculated from
+       the drawn widths.
+     - column testbench, live pixels unmasked through calibration: vex draws {search_current}
+       during the search, the ladder and the replica's charge alone; rail drop with one sink at
+       51.8 uA, 0.083 mV (vss) and 0.109 mV (vex) at typical, 0.122 and 0.160 mV at 135
+       mohm/sq and 85 C (doc/pixel_layout.rst)
+   * - S5
+     - CI at 120 CPU-minutes with every leaf extracted: extracted tiles, the other leaves, the
+       modes' rows and five more configurations put the sum near 230 to 280 CPU-minutes,
+       against 208 at the review.
+     - breaks the CI budget
+     - 150 CPU-minutes as the limit and 120 as the aim, each saving measured before it
+       counts: one-finger DAC switches, no mask level shifters, fewer pixel fingers,
+       pixel_match and comparator_offset trimmed to what their figures read, the DAC
+       testbench's codes held 0.75 us.
+     - {ci_cpu}
+   * - S6
+     - A dark count of the replica during a ramp turns that decision into a keep; a false keep
+       of bit 6 at vex 1.0 V ends the search at code 64 (about 62 ns).
+     - breaks the main figure in a share of calibrations
+     - A kept bit is confirmed, or the result checked and the search repeated, and a search
+       that could not be confirmed is flagged.
+     - open: not built yet
+

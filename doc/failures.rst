@@ -302,3 +302,69 @@ steer_6, 2.16 V on steer_base) remove the stepping and leave every figure unchan
 same runs now take 2.3 and 4.9 minutes. A nodeset of 2.34 V on steer_base, 30 mV below the
 summing node, still left 25 of the 40 schematic samples of dac_monotonic stepping (11 of them
 at every code), so the value must allow for M7's drop (0.21 V at code 0, typical).
+
+Live sinks conducting during a search
+-------------------------------------
+
+The first column switched a pixel's sink with its mask alone, while busy held every anode at vex
+through the hold switch. With the live pixels left unmasked during a search, as a user leaves
+them, every live sink drew its current from vex through its mask switch into vss while the
+replica was read, up to 0.4 mA with nine sinks at the top code. With ideal rails the search did
+not move, but 1 mV of vss rise at the replica tile lowers the replica's current by about 0.7% at
+vex 1.0 V, and the search would turn that into a short dead time on every pixel. No
+capacitance-only extraction shows such a drop. The sink now follows hold (mask or busy) through
+the complement output of the hold level shifter, so only the replica's sink conducts during a
+search. The eight mask level shifters and their kit buffers went with it, 144 devices of the
+column. The column testbench calibrates with its live pixels unmasked and prints the current of
+vex during the search, which the ladder and the replica's charge alone now draw (18.4 uA at
+typical, vex 1.0 V, extracted DAC and tiles, where seven live sinks on would add some 130 uA).
+
+Idle pixels left out of pixel_match
+-----------------------------------
+
+pixel_match held seven masked pixels on the bias line, whose sinks no longer conduct when
+masked. With the seven left out, the pixel ran 0.19% longer against the replica at vex 2.0 V
+(0.655% against 0.469%, typical, schematic pixel) and 0.04% at 1.0 V. Seven live pixels that sit
+idle with their sinks on, as after a calibration, gave 0.461% and -1.028%, the figures of the
+masked set, and the same seven held through the replica's ramp and released before the pixel
+fires, as in the column, gave 0.447% and -1.073%. The testbench therefore carries the seven idle
+pixels as one instance with m = 7, which gave the same deviation as seven instances to 1e-6 at a
+quarter less run time. The stack testbench keeps its six other live pixels idle for the same
+reason: with them masked its pixels ran up to 0.49% longer against the replica at vex 2.0 V.
+
+Run cost with the drawn tiles
+-----------------------------
+
+The review's run of ``.ci/run`` took 208 CPU-minutes, and the drawn tiles add 63 devices to every
+column run and the stack's own configuration. These changes were made, each measured on single
+runs at typical before it was counted (CPU seconds, user and system, with each pair run under
+the same load on the machine):
+
+============================================  ====================================  ============
+Change                                        Run                                   Before, after
+============================================  ====================================  ============
+DAC steering switches of one finger each      extracted DAC devices                 720, 453
+                                              column, vex 1.0 V, the second with    1100, 846
+                                              the extracted tiles too
+                                              shortened column of the model, the    355, 278
+                                              same
+Mask level shifters removed                   shortened column, old DAC, the        436, 405
+                                              second without the pixel's wire loads
+Seven idle pixels of pixel_match as one       one run at vex 2.0 V, schematic       67, 51
+instance                                      pixel (ngspice's analysis time)
+pixel_match stops once the pixel's anode is   two runs, extracted                   78, 65
+through 0.2 vex
+comparator_offset stops once its decision     three samples                         59.6, 42.1
+has flipped
+DAC testbench holds each code 0.75 us         three corners                         538, 284
+Model block runs: nodesets on the DAC's       block runs, vex 1.0 V                 264, 215
+steering nodes
+============================================  ====================================  ============
+
+pixel_match also fires its pixel at 200 ns rather than 250 ns, once the bias line is within
+0.2 mV of its rest, which was not timed apart. Every change left the figures in place
+(pixel_match within 0.0001%, the offset sigma within 0.00001 mV, the DAC's recharge currents
+within 0.001 uA and its settling within 0.01 LSB). Two changes were tried and not taken: a bench
+clock stopped after the calibration, which would hide whatever the FSM does after done, and
+DAC nodesets in the model's dac_mismatch testbench, which sent one run into "timestep too small"
+1.8 us into its transient.

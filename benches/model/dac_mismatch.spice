@@ -51,8 +51,11 @@ rmark mark 0 1k
 
 .csparam period={period}
 
+* Gear's second order: with Backward Euler, KLU stalled at a leg's falling edge ("timestep too small")
+* at typical, vex 2.0 V, once the switches were one finger each
+.options trtol=1e4 abstol=1e-9 itl1=400
+
 * starting voltages follow the supply, which moves with the corner; the pixel latches get a state
-.options maxord=1 trtol=1e4 abstol=1e-9 itl1=400
 .nodeset v(iref1)={0.84 + 0.27*(3.3 - vdd)} v(xdac1.stack)={0.84 + 0.27*(3.3 - vdd)}
 + v(xdac1.cascode)={1.72 + 0.57*(3.3 - vdd)} v(xdac1.copy)={vdd - 0.95} v(xdac1.sum)={vdd - 0.93}
 + v(xdac1.dump)={vdd - 1.26} v(bias1)={0.81 + 0.23*(3.3 - vdd)}

@@ -11,12 +11,13 @@ use, so that the dead time is 100 ns within 5% at every corner.
  iref ──> dac (7-bit, steered cascoded units, half scale) ──> 1:2 PMOS mirror ──> master diode ──┬── bias
                                                                                                  │
    anode[0..7] ──┬─ pixel x8: sink(bias) · sense inverter · hit flip-flop · mask switch         │
+                 │  (each sink follows its hold, mask or busy)                                  │
    anode_replica ┴─ pixel (replica), hold = charge ─────────────── inp ┐                        │
    vex ── ladder (rppd, 5 segments) ── tap ─────────────────────── inn ┴─ comparator ─┐         │
                                                                                        │         │
-   clk, rst_n ──> calibration FSM (SystemVerilog; d_cosim in simulation) <── level_down ┘
+   clk, rst_n, mask[7:0] ──> calibration FSM (SystemVerilog; d_cosim) <── level_down ──┘
                   code, charge, comp_clk_n, hold ──> kit buffers ──> level_up ──> dac, replica, comparator, pixels
-   clear, mask[7:0] ──> kit buffers ──> level_up ──> pixels        pixels ──> level_down ──> hit[7:0]
+   clear ──> kit buffer ──> level_up ──> pixels        pixels ──> level_down ──> hit[7:0]
 ```
 
 The replica is the ninth instance of the pixel cell. Its mask switch charges the dark replica SPAD
@@ -27,7 +28,9 @@ share one bias line, so the code that gives the replica a 100 ns ramp gives ever
 ramp. Release and strobe leave the FSM on the same clock edge and pass through identical level
 shifters as the same (falling) transition. The comparator clock is the 50 MHz clock gated to one
 strobe per bit, so no idle strobe kicks the replica during its ramp, and the gate stays closed
-once the search is done.
+once the search is done. While a search runs, busy holds every live anode at vex, and each live
+pixel's sink follows its hold (mask or busy), so only the replica's sink conducts and no sink
+current flows in the rails while the replica is read.
 
 Dead time is measured to 20% of the excess bias, but the tap sits at 19.63% of vex (the bottom
 ladder segment is 76.2 um against 78 um). The search keeps the largest code whose replica is
