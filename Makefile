@@ -47,14 +47,14 @@ layout: build/layout/dac.gds build/layout/pixel.gds build/layout/pixel_stack.gds
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Magic draws the cell from the kit's device generators; it writes the GDS only
-build/layout/dac.gds: layout/dac.tcl
+build/layout/dac.gds: layout/dac.tcl layout/paint.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl > build/layout/dac.log 2>&1 </dev/null
 	@if grep -q 'Error' build/layout/dac.log || ! test -s $@; then cat build/layout/dac.log; rm -f $@; exit 1; fi
 
 # one run draws the tile and the stack of eleven tiles
-build/layout/pixel.gds build/layout/pixel_stack.gds &: layout/pixel.tcl
+build/layout/pixel.gds build/layout/pixel_stack.gds &: layout/pixel.tcl layout/paint.tcl
 	@mkdir -p build/layout
 	@rm -f build/layout/pixel.gds build/layout/pixel_stack.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel.tcl > build/layout/pixel.log 2>&1 </dev/null
