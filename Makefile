@@ -35,6 +35,9 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@test -s $@
 	@! grep -l 'IS MISSING' $@
 
+# the stack's netlist carries the pixel subcircuit
+build/cells/pixel_stack.spice: cells/pixel.sch
+
 rtl: build/rtl/calibration.vvp
 
 # the FSM as d_cosim loads it through ivlng

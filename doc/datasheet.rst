@@ -21,7 +21,8 @@ PMOS-input StrongARM comparator decides whether the replica anode is still above
 rppd ladder across the excess bias. A successive-approximation FSM keeps the trial bit if it
 is, so the search ends at the largest code whose replica ramp still outlasts 100 ns. Because
 pixels and replica share the bias line and the pixel cell, that code gives every pixel the
-same ramp.
+same ramp. During the search every live pixel is held at vex with its sink off, because a
+pixel's sink follows its hold (mask or busy), so only the replica's sink conducts.
 
 ::
 
@@ -31,9 +32,9 @@ same ramp.
     anode_replica ───── replica pixel (hold = charge) ───── inp ─┐                          │
     vex ── rppd ladder ── tap ───────────────────────────── inn ─┴─ StrongARM ──┐  sink ───┘
                                                                                  │
-    clk, rst_n ─> calibration FSM <─── level_down <──────────────────────────────┘
+    clk, rst_n, mask[7:0] ─> calibration FSM <─── level_down <───────────────────┘
                   code, charge, strobe, hold ─> level_up (1.2 V to 3.3 V) ─> DAC, replica, pixels
-    clear, mask[7:0] ─> level_up ─> pixels          pixels ─> level_down ─> hit[7:0]
+    clear ─> level_up ─> pixels          pixels ─> level_down ─> hit[7:0]
 
 Ports
 -----
@@ -74,17 +75,19 @@ Phase   Action
 ======  =========================================================================
 
 The comparator clock is gated to one strobe per bit, so no idle strobe kicks the replica during
-its ramp, and it stays stopped once done is asserted. Pixels are held at vex while the search
-runs (hold = mask or busy). The calibration takes 1459.1 to 1459.2 ns after the release of
+its ramp, and it stays stopped once done is asserted. Pixels are held at vex with their sinks
+off while the search runs (hold = mask or busy), and a pixel's hit flip-flop is cleared while it
+is held. The calibration takes 1459.1 to 1459.2 ns after the release of
 rst_n at every corner (column testbench, extracted DAC). Calibration runs once per reset, so a
 change of vex or temperature calls for a reset.
 
 Electrical characteristics
 --------------------------
 
-Figures come from the CI run of ``.ci/run`` on a fresh clone of the commit that adds the model,
-unless a row names another run. Column, pixel and matching figures are simulated with the extracted
-DAC array and the other blocks from their schematics, with the FSM through d_cosim. Corners are
+Figures come from the CI run of ``.ci/run`` on a fresh clone of the commit that draws the pixel
+tile, unless a row names another run. Column, pixel and matching figures are simulated with the
+extracted DAC array and the extracted pixel tile for every pixel and the replica, the comparator,
+ladder and level shifters from their schematics, and the FSM through d_cosim. Corners are
 typical (tt, 27 C, 3.3 V, 1.2 V), slow_cold (ss, -40 C, 2.97 V, 1.08 V, rppd and MIM at wcs) and
 fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners, typ is typical.
 
@@ -101,46 +104,32 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - From (testbench)
    * - Mean pixel dead time after calibration (limit 95 to 105)
      - vex 1.0 V
-     - 99.63
-     - 99.81
-     - 99.81
+     - 99.40
+     - 99.47
+     - 99.47
      - ns
-     - extracted DAC (column)
+     - extracted DAC and tiles (column)
    * -
      - vex 2.0 V
-     - 100.54
-     - 101.77
-     - 101.77
+     - 100.83
+     - 101.60
+     - 101.60
      - ns
-     - extracted DAC (column)
+     - extracted DAC and tiles (column)
    * - Calibrated code
      - vex 1.0 / 2.0 V
-     - 29 / 84
-     - 29 / 84
-     - 29 / 85
+     - 28 / 81
+     - 28 / 81
+     - 28 / 82
      -
-     - extracted DAC (column)
-   * - Mean dead time under mismatch, eight seeds
-     - typical, vex 1.0 V
-     - 96.78
-     - 99.00
-     - 100.83
-     - ns
-     - extracted DAC (``make seeds``, outside CI)
-   * -
-     - typical, vex 2.0 V
-     - 99.92
-     - 101.04
-     - 102.46
-     - ns
-     - extracted DAC (``make seeds``, outside CI)
+     - extracted DAC and tiles (column)
    * - Pixel dead-time sigma against the replica (limit 4, stretch 2)
      - typical, vex 1.0 V, 40 samples
      -
-     - 1.60
+     - 1.55
      -
      - %
-     - extracted DAC (pixel_match)
+     - extracted DAC and tiles (pixel_match)
    * - Comparator offset sigma at the tap (limit 10)
      - typical, 40 samples, vex 2.0 / 1.0 V
      - 4.39
@@ -154,28 +143,42 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - 1459.1
      - 1459.2
      - ns
-     - extracted DAC (column)
+     - extracted DAC and tiles (column)
    * - Latched hits from 20 avalanches (exactly 20)
      - vex 1.0 V
      - 20
      - 20
      - 20
      -
-     - extracted DAC (column)
+     - extracted DAC and tiles (column)
    * - Hits from the masked pixel (none)
      - vex 1.0 V
      - 0
      - 0
      - 0
      -
-     - extracted DAC (column)
+     - extracted DAC and tiles (column)
    * - Static power, no hits, ladder and reference included (limit 400)
      - typical, vex 1.0 / 2.0 V
-     - 187
+     - 186
      -
-     - 249
+     - 246
      - uW
-     - extracted DAC (column)
+     - extracted DAC and tiles (column)
+   * - Current of vex during a search, live pixels unmasked
+     - vex 1.0 V
+     - 17.9
+     - 18.4
+     - 18.9
+     - uA
+     - extracted DAC and tiles (column)
+   * -
+     - vex 2.0 V
+     - 36.2
+     - 37.0
+     - 38.0
+     - uA
+     - extracted DAC and tiles (column)
    * - FSM power, clock running
      - typical library, 1.2 V
      -
@@ -185,37 +188,37 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - routed FSM (logic_flow)
    * - Model against transistors on calibrated dead time (limit 3)
      - every corner, both vex
-     - 0.07
-     - 0.32 / 0.23
-     - 0.94
+     - 0.02
+     - 0.04 / 0.07
+     - 0.65
      - %
-     - model and extracted DAC (model)
+     - model, extracted DAC and tile (model)
    * - Model columns with the mean dead time in 95 to 105 ns (row: 99.7 at typical)
      - every corner, both vex
-     - 99.87
-     - 99.92 / 99.98
+     - 99.98
+     - 100.00 / 100.00
      - 100.00
      - %
      - model (model, model_yield)
    * - Single pixels in 95 to 105 ns
      - every corner, both vex
-     - 99.09
-     - 99.39 / 99.56
-     - 99.90
+     - 99.72
+     - 99.95 / 99.90
+     - 99.99
      - %
      - model (model)
    * - Sigma of the column mean dead time
      - vex 1.0 V
-     - 1.37
-     - 1.40
-     - 1.43
+     - 1.17
+     - 1.17
+     - 1.19
      - %
      - model (model)
    * -
      - vex 2.0 V
-     - 0.90
-     - 0.96
-     - 1.04
+     - 0.76
+     - 0.80
+     - 0.86
      - %
      - model (model)
    * - Recharge current, code 0 (limit 10 at most)
@@ -227,7 +230,7 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - extracted DAC (dac)
    * - Recharge current, code 127 (limit 50 at least)
      -
-     - 51.50
+     - 51.51
      - 51.67
      - 51.82
      - uA
@@ -241,9 +244,9 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - extracted DAC (dac_linearity)
    * - DAC error 120 ns after the 64 to 96 step
      -
-     - -0.17
-     - -0.15
-     - -0.13
+     - -0.10
+     - -0.10
+     - -0.10
      - LSB
      - extracted DAC (dac)
    * - Comparator input-referred noise, an estimate from .noise
@@ -255,20 +258,37 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - schematic (comparator_noise in model)
    * - Burst frame mean dead time, seven pixels within 1 ns
      - vex 1.0 V
-     - 98.58
-     - 98.61
-     - 98.67
+     - 98.62
+     - 98.70
+     - 98.79
      - ns
-     - extracted DAC (column)
+     - extracted DAC and tiles (column)
    * - Release-to-strobe skew, less five cycles (limit 0.5)
      - both vex
-     - 0.05
-     - 0.38 / 0.06
-     - 0.39
+     - 0.15
+     - 0.40 / 0.45
+     - 0.46
      - ns
-     - extracted DAC (column)
+     - extracted DAC and tiles (column)
+   * - Pixel against the replica in the stack, end pixel and pixel beside the replica
+     - vex 1.0 V
+     - -1.13
+     - -1.13
+     - -1.09
+     - %
+     - extracted stack (pixel_stack)
+   * -
+     - vex 2.0 V
+     - 0.47
+     - 0.50
+     - 0.95
+     - %
+     - extracted stack (pixel_stack)
 
-Where a typical entry holds two values, they are for vex 1.0 and 2.0 V.
+Where a typical entry holds two values, they are for vex 1.0 and 2.0 V. The stack rows fire two
+live pixels of the drawn stack against the replica at the typical calibrated currents, fed from a
+copy of the sink. The eight-seed spread of the column under mismatch, run before the pixel was
+drawn (``make seeds``, outside CI), is in the README.
 
 Calibration yield and count loss
 --------------------------------
@@ -278,22 +298,22 @@ sink current at every code comes from the DAC testbench, the pixel's and the rep
 anode capacitance, start level and avalanche time from their ramps at three codes, and the
 comparator's tap, offset, aperture lag and noise from testbenches under the column's strobe
 pattern, all at the same corner and excess bias. Each of 10,000 model columns draws its own DAC
-leg errors (unit sigma 2.2 to 2.5%), replica and pixel sink errors (0.99 to 1.20%) and comparator
+leg errors (unit sigma 1.9 to 2.3%), replica and pixel sink errors (0.77 to 0.92%) and comparator
 offset (3.3 to 5.0 mV) from fixed-seed mismatch runs of those blocks, and a noise sample for each
-decision. 99.87% or more of the columns have a mean dead time within 95 to 105 ns at every corner
-and excess bias, and 99.09% or more of single pixels. The histogram shows typical (model).
+decision. 99.98% or more of the columns have a mean dead time within 95 to 105 ns at every corner
+and excess bias, and 99.72% or more of single pixels. The histogram shows typical (model).
 
-The model's sigma of the column mean, 1.40% at vex 1.0 V and 0.96% at 2.0 V (typical), sits
-beside the spread of eight transistor columns under mismatch, 1.30% and 0.90% (eight samples,
-``make seeds``). Those eight columns calibrated 0.8 and 0.9 codes higher on average than the
-model's, which eight samples do not resolve.
+The model's sigma of the column mean is 1.17% at vex 1.0 V and 0.80% at 2.0 V (typical). Eight
+transistor columns under mismatch, run before the pixel was drawn (``make seeds``, schematic
+pixel), spread by 1.30% and 0.90% and calibrated 0.8 and 0.9 codes higher on average than the
+model of that design, which eight samples do not resolve.
 
 .. image:: plots/yield_histogram.png
 
 Latches are read and cleared in 150 ns frames, and a pixel latches at most one hit a frame.
 The model counts the photons lost against the photon rate per pixel with an event simulation,
 taking the pixel as insensitive for its dead time (non-paralysable). At typical, vex 1.0 V, one
-pixel at the calibrated dead time loses 1.1% at 100 kcps, 9.9% at 1 Mcps and 53.6% at 10 Mcps,
+pixel at the calibrated dead time loses 1.1% at 100 kcps, 9.8% at 1 Mcps and 53.5% at 10 Mcps,
 and the column with its Monte Carlo dead times loses the same to within 0.05% (model). Below
 about 1 Mcps the loss grows in proportion to the rate (about r (T^2 + tau^2) / 2T for frame T and
 dead time tau).
@@ -305,7 +325,9 @@ Curves
 
 The dead time against the excess bias shows the shortened column and the model from the model
 testbench (CI run at 1.0 and 2.0 V, ``make sweep`` at 1.5 V) and the column testbench's mean of
-seven pixels (CI run), all with the extracted DAC array.
+seven pixels (CI run), all with the extracted DAC array and tiles. At vex 1.5 V the shortened
+column kept one code more than the model at typical (55 against 54, an error of 1.18%) and the
+same code at slow_cold and fast_hot (0.28% and 0.75%).
 
 .. image:: plots/dead_time_vs_excess.png
 
@@ -318,28 +340,33 @@ The calibration and the pixel's recharge come from the shortened column at typic
 .. image:: plots/pixel_recharge.png
 
 The DAC current and its step error come from the model testbench's sweep, which holds each code
-160 ns in Gray order, so the steps near codes 80 and 96 carry up to 0.26 LSB of the extracted
+160 ns in Gray order, so the steps near codes 80 and 96 carry up to 0.12 LSB of the extracted
 array's settling. Its DC sweep (dac_linearity) gives a worst DNL of 0.008 LSB.
 
 .. image:: plots/dac_current.png
 
-Drawn DAC array
----------------
+Drawn blocks
+------------
 
 The DAC and its mirror bank are drawn as a 17 by 11 common-centroid array with a ring of
-dummies, every leg point-symmetric about the centre (doc/dac_layout.rst). Every column run
-simulates its extracted netlist. The other blocks are simulated from their schematics with
-estimated wire loads.
+dummies, every leg point-symmetric about the centre, and every steering switch one finger
+(doc/dac_layout.rst). The pixel is drawn as a tile 5.3 um wide and 109.46 um high, whose rails
+abut into a stack of eleven tiles with the replica in the middle and a dummy tile at each end
+(doc/pixel_layout.rst). Every testbench of the column simulates the extracted DAC array and the
+extracted tile for every pixel and the replica. The comparator, the ladder and the level
+shifters are simulated from their schematics with estimated wire loads.
 
 .. image:: plots/dac_array.png
+
+.. image:: plots/pixel_stack.png
 
 Limitations
 -----------
 
 * Bursts. When all seven live pixels fire within 1 ns, their sinks pull the shared bias line and
-  each dead time is about 1.2% shorter than a lone pixel's (burst frame 98.58 to 98.67 ns against
-  99.63 to 99.81 ns at vex 1.0 V, column testbench, extracted DAC array). Six pixels fired 15 ns apart
-  give 99.26 to 99.52 ns.
+  each dead time is about 0.7% shorter than a lone pixel's (burst frame 98.62 to 98.79 ns against
+  99.40 to 99.47 ns at vex 1.0 V, column testbench, extracted DAC and tiles). Six pixels fired
+  15 ns apart give 99.23 to 99.31 ns.
 * Dead time between the calibrated code and the next. The search keeps the largest code whose
   replica ramp outlasts the strobe, so quantisation adds up to one LSB of current (1.7% at vex
   1.0 V, 0.9% at 2.0 V) to the spread.
@@ -347,16 +374,19 @@ Limitations
   column's simulation. The routed FSM draws 79 uW at the typical library with the clock running
   (logic_flow, OpenSTA's report_power).
 * Calibration runs once per reset. A change of vex or of temperature after it is not tracked.
-* Not simulated: the pixel, comparator, ladder and level shifters are simulated from their
-  schematics with estimated wire loads, and only the DAC array is drawn and extracted. The SPAD
+* Not simulated: the comparator, ladder and level shifters are simulated from their schematics
+  with estimated wire loads, and only the DAC array and the pixel tile are drawn and extracted.
+  The extracted tile carries about 50 fF more anode junction than the drawn one, because the
+  extraction counts the diffusion of the compensation device M39 twice, so the calibrated code on
+  the extracted tile is about 2% higher than silicon needs (doc/failures.rst). The SPAD
   is a bench model (2 pF junction, 200 ohm, a latching current of 100 uA) without afterpulsing,
   crosstalk or a detection probability that follows the excess bias. ngspice's devices are
   silent in transient, so the comparator noise is a .noise estimate in the model alone. The
   model's mismatch sigmas come from runs of 16 to 32 instances and carry their sampling scatter.
   The count loss assumes a pixel that is insensitive for its whole dead time and ignores
   retriggering during the recharge.
-* The model testbench takes about 6 CPU-minutes a corner and excess level, mostly in the
-  shortened column's 720-device extracted DAC (doc/failures.rst).
+* The model testbench takes 8 to 10 CPU-minutes a corner and excess level in the CI run, about
+  5.5 of them in the shortened column (doc/failures.rst).
 
 Running it
 ----------
@@ -365,14 +395,14 @@ The column needs ngspice 45 with d_cosim and ivlng, xschem, Magic, Netgen, KLayo
 Verilog, Yosys, OpenROAD-flow-scripts, the IHP SG13G2 PDK under ``$PDK_ROOT``, Python 3 with
 numpy and pytest, and ``signoff``. Only a run whose last line reads SIGNOFF PASS is signed off.
 
-==========================================================================================  =====================================================
+==========================================================================================  ==============================================================
 Command                                                                                     Result
-==========================================================================================  =====================================================
-``make all``                                                                                cell netlists, the FSM for d_cosim, the drawn DAC
+==========================================================================================  ==============================================================
+``make all``                                                                                cell netlists, the FSM for d_cosim, the drawn DAC and pixel
 ``signoff sim signoff/column.toml column --corner typical --at vex=1.0 --samples 0``        one column run: code, calibration time, dead times
 ``signoff sim signoff/column.toml model --corner typical --at vex=1.0 --samples 0``         model against the shortened column, yield, count loss
 ``python3 -m thorn_quench.model build/.../parameters.json``                                  the model alone from a testbench's parameter file
 ``make test``                                                                               pytest, then ``signoff run`` on every configuration
 ``make seeds``, ``make sweep``, ``make crossings``                                          runs outside CI: eight seeds, vex 1.5 V, crossings
 ``make plots``                                                                              these plots, from the runs of ``make test`` and ``make sweep``
-==========================================================================================  =====================================================
+==========================================================================================  ==============================================================

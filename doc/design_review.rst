@@ -143,9 +143,9 @@ drawn pixel tiles and the DAC with one-finger switches, both extracted.
      - The dummy gates leave the tile and are tied outside it, to the anode in a live tile and
        to vdd in the replica's; the replica's total anode load, route included, within 5 fF of
        a live anode's.
-     - stack extraction: a live anode carries {live_anode} fF of wiring, the replica {replica_anode}
+     - stack extraction: a live anode carries 41.17 fF of wiring, the replica 34.32
        fF plus 6.3 fF for an assumed 100 um route, 0.55 fF below; stack_match rows
-       ({stack_1v} at vex 1.0 V, {stack_2v} at 2.0 V) and dead_time_match ({match_2v}), on
+       (-1.09 to -1.13% at vex 1.0 V, +0.47 to +0.95% at 2.0 V) and dead_time_match (0.60 to 0.68%), on
        the extracted tiles
    * - S3
      - A stack drawn as the only leaf can only be simulated whole, so the shortened column,
@@ -165,7 +165,7 @@ drawn pixel tiles and the DAC with one-finger switches, both extracted.
        during a search; the mask level shifters are gone. This replaces the fix of R2, where
        mask alone switched the sink. The rails' drop to the replica tile is calculated from
        the drawn widths.
-     - column testbench, live pixels unmasked through calibration: vex draws {search_current}
+     - column testbench, live pixels unmasked through calibration: vex draws 17.9 to 18.9 uA at vex 1.0 V and 36.2 to 38.0 uA at 2.0 V
        during the search, the ladder and the replica's charge alone; rail drop with one sink at
        51.8 uA, 0.083 mV (vss) and 0.109 mV (vex) at typical, 0.122 and 0.160 mV at 135
        mohm/sq and 85 C (doc/pixel_layout.rst)

@@ -340,26 +340,26 @@ column run and the stack's own configuration. These changes were made, each meas
 runs at typical before it was counted (CPU seconds, user and system, with each pair run under
 the same load on the machine):
 
-============================================  ====================================  ============
-Change                                        Run                                   Before, after
-============================================  ====================================  ============
-DAC steering switches of one finger each      extracted DAC devices                 720, 453
-                                              column, vex 1.0 V, the second with    1100, 846
-                                              the extracted tiles too
-                                              shortened column of the model, the    355, 278
-                                              same
-Mask level shifters removed                   shortened column, old DAC, the        436, 405
-                                              second without the pixel's wire loads
-Seven idle pixels of pixel_match as one       one run at vex 2.0 V, schematic       67, 51
-instance                                      pixel (ngspice's analysis time)
-pixel_match stops once the pixel's anode is   two runs, extracted                   78, 65
+===========================================  =====================================  =============
+Change                                       Run                                    Before, after
+===========================================  =====================================  =============
+DAC steering switches of one finger each     extracted DAC devices                  720, 453
+                                             column, vex 1.0 V, the second with     1100, 846
+                                             the extracted tiles too
+                                             shortened column of the model, the     355, 278
+                                             same
+Mask level shifters removed                  shortened column, old DAC, the         436, 405
+                                             second without the pixel's wire loads
+Seven idle pixels of pixel_match as one      one run at vex 2.0 V, schematic        67, 51
+instance                                     pixel (ngspice's analysis time)
+pixel_match stops once the pixel's anode is  two runs, extracted                    78, 65
 through 0.2 vex
-comparator_offset stops once its decision     three samples                         59.6, 42.1
+comparator_offset stops once its decision    three samples                          59.6, 42.1
 has flipped
-DAC testbench holds each code 0.75 us         three corners                         538, 284
-Model block runs: nodesets on the DAC's       block runs, vex 1.0 V                 264, 215
+DAC testbench holds each code 0.75 us        three corners                          538, 284
+Model block runs: nodesets on the DAC's      block runs, vex 1.0 V                  264, 215
 steering nodes
-============================================  ====================================  ============
+===========================================  =====================================  =============
 
 pixel_match also fires its pixel at 200 ns rather than 250 ns, once the bias line is within
 0.2 mV of its rest, which was not timed apart. Every change left the figures in place

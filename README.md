@@ -56,128 +56,148 @@ column on transistors. doc/datasheet.rst is the reference manual for a user of t
 ## Results
 
 Each figure below names the testbench and corner that made it and says what it was simulated
-from. Column figures come from the column testbench with the extracted DAC array, the other
-blocks as schematics and the FSM through d_cosim, without mismatch (`signoff sim
-signoff/column.toml column --corner C --at vex=V --samples 0`, one run a corner and excess
-level). Matching figures come from 40 fixed-seed mismatch samples at typical in the CI run of
-`.ci/run` on a fresh clone, with the extracted DAC array and the other blocks as schematics. DAC
-figures come from signoff/dac.toml on the extracted array, and logic figures from the logic
-scripts.
+from. Unless a paragraph names another run, figures come from the CI run of `.ci/run` on a fresh
+clone of the commit that draws the pixel tile and cuts the DAC's steering switches to one finger
+each: every pixel and the replica are the extracted tile, the DAC is the extracted array, the
+comparator, ladder and level shifters are schematics with estimated wire loads, and the FSM runs
+through d_cosim. Column figures come without mismatch (one run a corner and excess level),
+matching figures from 40 fixed-seed mismatch samples at typical. DAC figures come from
+signoff/dac.toml on the extracted array, the stack's from signoff/pixel_stack.toml on the
+extracted stack, and logic figures from the logic scripts.
 
 | Row | Limit | vex | typical | slow_cold | fast_hot | Testbench | From |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Mean pixel dead time after calibration | 95 to 105 ns | 1.0 V | 99.81 ns | 99.67 ns | 99.63 ns | column | extracted DAC |
-| | | 2.0 V | 101.77 ns | 100.79 ns | 100.54 ns | column | extracted DAC |
-| Calibrated code | | 1.0 V | 29 | 29 | 29 | column | extracted DAC |
-| | | 2.0 V | 84 | 85 | 85 | column | extracted DAC |
-| Calibration time after reset release | 3000 ns (stretch 2000) | both | 1459.1 ns | 1459.2 ns | 1459.1 ns | column | extracted DAC |
-| Latched hits from 20 avalanches | exactly 20 | 1.0 V | 20 | 20 | 20 | column | extracted DAC |
-| Hits from the masked pixel | 0 | 1.0 V | 0 | 0 | 0 | column | extracted DAC |
-| Static power, all eight pixels masked | 400 uW (typical) | 1.0 V | 187 uW | | | column | extracted DAC |
-| | | 2.0 V | 249 uW | | | column | extracted DAC |
-| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.60% | | | pixel_match | extracted DAC |
+| Mean pixel dead time after calibration | 95 to 105 ns | 1.0 V | 99.47 ns | 99.40 ns | 99.43 ns | column | extracted DAC and tiles |
+| | | 2.0 V | 101.60 ns | 101.56 ns | 100.83 ns | column | extracted DAC and tiles |
+| Calibrated code | | 1.0 V | 28 | 28 | 28 | column | extracted DAC and tiles |
+| | | 2.0 V | 81 | 81 | 82 | column | extracted DAC and tiles |
+| Calibration time after reset release | 3000 ns (stretch 2000) | both | 1459.1 ns | 1459.2 ns | 1459.1 ns | column | extracted DAC and tiles |
+| Latched hits from 20 avalanches | exactly 20 | 1.0 V | 20 | 20 | 20 | column | extracted DAC and tiles |
+| Hits from the masked pixel | 0 | 1.0 V | 0 | 0 | 0 | column | extracted DAC and tiles |
+| Static power, all eight pixels masked | 400 uW (typical) | 1.0 V | 186 uW | | | column | extracted DAC and tiles |
+| | | 2.0 V | 246 uW | | | column | extracted DAC and tiles |
+| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.55% | | | pixel_match | extracted DAC and tiles |
 | Comparator offset sigma at the tap | 10 mV | 1.0 V | 5.03 mV | | | comparator_offset | schematic |
 | | | 2.0 V | 4.39 mV | | | comparator_offset | schematic |
-| Recharge current at code 0 | 10 uA at most | | 9.48 uA | 9.43 uA | 9.53 uA | dac | extracted DAC |
+| Recharge current at code 0 | 10 uA at most | | 9.48 uA | 9.43 uA | 9.52 uA | dac | extracted DAC |
 | Recharge current at code 127 | 50 uA at least | | 51.67 uA | 51.51 uA | 51.82 uA | dac | extracted DAC |
-| Model against transistors, calibrated dead time | 3% | 1.0 V | 0.32% | 0.07% | 0.82% | model | model and extracted DAC |
-| | | 2.0 V | 0.23% | 0.94% | 0.73% | model | model and extracted DAC |
+| Model against transistors, calibrated dead time | 3% | 1.0 V | 0.04% | 0.22% | 0.65% | model | model, extracted DAC and tile |
+| | | 2.0 V | 0.07% | 0.02% | 0.04% | model | model, extracted DAC and tile |
 | FSM testbench failures | 0 | | 0 | | | logic_bench | RTL |
 | Outputs unknown after reset | 0 | | 0 | | | logic_reset | RTL |
 | Setup slack, slow library, 5% derate | 0 ns or more | | 8.666 ns | | | logic_flow | routed FSM |
 | Hold slack, fast library, 5% derate | 0 ns or more | | 0.123 ns | | | logic_flow | routed FSM |
 | Routing and antenna violations | 0 | | 0 | | | logic_flow | routed FSM |
 
-The static power row covers the analog column from its supplies in the column testbench (vdd,
-vdd_logic and vex, ladder and reference included). The calibration FSM is a digital model in
-ngspice, so its power comes from the flow instead: 79 uW at the typical library, 1.2 V, with the
-50 MHz clock running and every input still (logic_flow, routed FSM, OpenSTA's report_power). The
-two add up to 266 uW at vex 1.0 V and 328 uW at 2.0 V.
+Before mismatch the mean dead time lies within 99.40 to 101.60 ns at the three corners and both
+excess levels. The static power row covers the analog column from its supplies in the column
+testbench (vdd, vdd_logic and vex, ladder and reference included). The calibration FSM is a
+digital model in ngspice, so its power comes from the flow instead: 79 uW at the typical
+library, 1.2 V, with the 50 MHz clock running and every input still (logic_flow, routed FSM,
+OpenSTA's report_power). The two add up to 265 uW at vex 1.0 V and 325 uW at 2.0 V.
+
+The column testbench calibrates with its live pixels unmasked, as a user leaves them, and vex
+then draws 17.9 to 18.9 uA during the search at vex 1.0 V and 36.2 to 38.0 uA at 2.0 V over
+the corners: the ladder, and the replica's anode charged to vex once a bit. Seven live sinks
+conducting at the calibrated current would add about 130 uA at vex 1.0 V.
 
 The project's own rows:
 
 | Row | Limit | vex | typical | slow_cold | fast_hot | Testbench | From |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Burst frame, all seven live pixels within 1 ns, mean dead time | 95 to 105 ns | 1.0 V | 98.61 ns | 98.67 ns | 98.58 ns | column | extracted DAC |
-| Staggered frame, six pixels 15 ns apart, mean dead time | 95 to 105 ns | 1.0 V | 99.52 ns | 99.44 ns | 99.26 ns | column | extracted DAC |
-| Release-to-strobe skew, less five cycles | ±0.5 ns | 1.0 V | 0.38 ns | 0.39 ns | 0.37 ns | column | extracted DAC |
-| | | 2.0 V | 0.06 ns | 0.05 ns | 0.36 ns | column | extracted DAC |
-| Hits from seven pixels unmasked mid-frame | 0 | both | 0 | 0 | 0 | column | extracted DAC |
-| Pixel against replica at the calibrated code, no mismatch | -0.25 to 1.2% | 2.0 V | 0.68% | 0.24% | 0.75% | pixel_match | extracted DAC |
-| Sense inverter trip | 0.3 to 0.8 V | 1.0 V | 0.568 V | 0.680 V | 0.454 V | pixel | schematic |
-| Replica hold error against vex, sink current flowing | ±0.2% | both | -0.12 to -0.18% over the corners | | | pixel | schematic |
+| Burst frame, all seven live pixels within 1 ns, mean dead time | 95 to 105 ns | 1.0 V | 98.70 ns | 98.79 ns | 98.62 ns | column | extracted DAC and tiles |
+| Staggered frame, six pixels 15 ns apart, mean dead time | 95 to 105 ns | 1.0 V | 99.31 ns | 99.23 ns | 99.27 ns | column | extracted DAC and tiles |
+| Release-to-strobe skew, less five cycles | ±0.5 ns | 1.0 V | 0.40 ns | 0.41 ns | 0.15 ns | column | extracted DAC and tiles |
+| | | 2.0 V | 0.45 ns | 0.46 ns | 0.43 ns | column | extracted DAC and tiles |
+| Hits from seven pixels unmasked mid-frame | 0 | both | 0 | 0 | 0 | column | extracted DAC and tiles |
+| Pixel against replica at the calibrated code, no mismatch | -0.25 to 1.2% | 2.0 V | 0.60% | 0.68% | 0.67% | pixel_match | extracted DAC and tiles |
+| Sense inverter trip | 0.3 to 0.8 V | 1.0 V | 0.587 V | 0.700 V | 0.472 V | pixel | extracted tile |
+| Replica hold error against vex, sink current flowing | ±0.2% | both | -0.12 to -0.18% over the corners | | | pixel | extracted tile |
 | DAC worst DNL, no mismatch | 0.5 LSB | | 0.008 LSB | | | dac_linearity | extracted DAC |
-| DAC smallest major-carry step, 40 samples | 0 LSB or more | | 0.35 LSB | | | dac_monotonic | extracted DAC |
-| DAC error 120 ns after the 64 to 96 step | ±0.5 LSB | | -0.15 LSB | -0.13 LSB | -0.17 LSB | dac | extracted DAC |
-| Model columns with the mean dead time in 95 to 105 ns | 99.7% at least (typical) | 1.0 V | 99.92% | 99.89% | 99.95% | model_yield, model | model |
-| | | 2.0 V | 99.98% | 99.87% | 100.00% | model_yield, model | model |
+| DAC smallest major-carry step, 40 samples | 0 LSB or more | | 0.32 LSB | | | dac_monotonic | extracted DAC |
+| DAC error 120 ns after the 64 to 96 step | ±0.5 LSB | | -0.10 LSB | -0.10 LSB | -0.10 LSB | dac | extracted DAC |
+| Model columns with the mean dead time in 95 to 105 ns | 99.7% at least (typical) | 1.0 V | 100.00% | 99.98% | 100.00% | model_yield, model | model |
+| | | 2.0 V | 100.00% | 99.99% | 100.00% | model_yield, model | model |
+| Stack: end pixel and pixel beside the replica against the replica | -1.9 to -0.6% | 1.0 V | -1.13% | -1.09% | -1.10% | pixel_stack | extracted stack |
+| | -0.25 to 1.2% | 2.0 V | +0.50% | +0.47% | +0.95% | pixel_stack | extracted stack |
 
-The replica anode 1 ns before release, printed by the column testbench, is 0.23% below vex at
-1.0 V and 0.16% below at 2.0 V (typical, extracted DAC). At vex 1.0 V the pixel's dead time
-lies 1.0 to 1.5% below the replica's at the same code
-(pixel_match, no mismatch), because the pixel starts from the quenched level 24 mV below vex.
-The DAC without mismatch has an INL of 0.18 LSB (dac_linearity, typical, schematic). Over 40
-samples the 63 to 64 carry has a sigma of 0.30 LSB (dac_monotonic, schematic).
+The release-to-strobe skew grew from at most 0.39 ns on the schematic pixel to 0.46 ns on the
+extracted tile (slow_cold, vex 2.0 V), within the row's 0.5 ns. The replica anode 1 ns before
+release, printed by the column testbench, is 0.23% below vex at 1.0 V and 0.17% below at 2.0 V
+(typical). At vex 1.0 V the pixel's dead time lies 1.1% below the replica's at the same code
+(pixel_match at typical, no mismatch, run by hand on the same netlists: -1.105%), because the
+pixel starts from the quenched level 24 mV below vex. The DAC without mismatch has an INL of 0.18
+LSB (dac_linearity, typical, extracted).
 
-The drawn DAC settles more slowly than its schematic. The dac testbench leaves -0.43 LSB 60 ns
-after the 64 to 96 step at typical and -0.57 LSB at fast_hot (extracted), against -0.03 LSB on
-the schematic, because the wiring of the steered nets loads the summing and dump diodes. The
-replica ramps between 80 and 180 ns after each trial code's edge, where the error is -0.15 to
--0.08 LSB. In all six column runs the extracted array gave the same codes as the schematic.
+The dac testbench leaves -0.19 LSB 60 ns after the 64 to 96 step and -0.10 LSB at 120 ns at
+every corner (extracted), and the 0 to 64 step settles with a time constant of 6.8 to 8.0 ns.
+One-finger steering switches cut the wiring of the summing and dump nodes to 22 and 14 fF from
+50 and 36 fF, and the drawn DAC now leaves -0.19 LSB at 60 ns where its first drawing left
+-0.43 LSB (doc/dac_layout.rst). The replica ramps between 80 and 180 ns after
+each trial code's edge.
+
+The pixel tile is 5.3 um wide and 109.46 um high, 48 extracted devices. Each live anode carries
+41.2 fF of wiring, the replica's 34.3 fF plus an assumed 6.3 fF route to the comparator, and the
+bias line 9.2 fF over the stack (doc/pixel_layout.rst). The extraction counts about 50 fF of the
+anode's junction twice (doc/failures.rst), which the calibrated codes include. They are 28 and
+81, against 29 and 84 on the schematic pixel with its 100 fF estimated anode load, and pixel
+and replica carry the same extra load.
 
 ### Model
 
 The model testbench (bench `model`, thorn_quench/model_bench.py) runs seven block testbenches
-(benches/model/) through the corner's netlists, with the extracted DAC array, builds the model
-from their figures and then simulates the shortened column: the column's core with one pixel
-slice, the calibration with the FSM through d_cosim, then one lone pixel. The block testbenches
-give the sink current at every code with the anode at vex/2 and the sink's knee at three codes
-(dac), the pixel and replica ramps at codes 16, 48 and 96 (ramps), the tap, static offset,
-aperture lag, decision delay and release-to-strobe skew under the column's strobe pattern of
-one strobe a bit every 200 ns (comparator), the comparator's input-referred noise (comparator_noise,
-an estimate from .noise, because ngspice has no periodic noise analysis and its devices are
-silent in transient), and three fixed-seed mismatch runs with the kit's mismatch models (three
-DACs, 32 pixels and 16 comparators with their ladders). Figures from the CI run of `.ci/run`
-on a fresh clone (model testbench, extracted DAC array, other blocks as schematics):
+(benches/model/) through the corner's netlists, with the extracted DAC array and tile, builds
+the model from their figures and then simulates the shortened column: the column's core with one
+pixel slice, the calibration with the FSM through d_cosim and the pixel unmasked, then one lone
+pixel. The block testbenches give the sink current at every code with the anode at vex/2 and the
+sink's knee at three codes (dac), the pixel and replica ramps at codes 16, 48 and 96 (ramps), the
+tap, static offset, aperture lag, decision delay and release-to-strobe skew under the column's
+strobe pattern of one strobe a bit every 200 ns (comparator), the comparator's input-referred
+noise (comparator_noise, an estimate from .noise, because ngspice has no periodic noise analysis
+and its devices are silent in transient), and three fixed-seed mismatch runs with the kit's
+mismatch models (three DACs, 32 pixels and 16 comparators with their ladders). Figures from the
+CI run:
 
 | Corner | vex | Model code, dead time | Shortened column code, dead time | Error | Yield of the mean | Single pixels in 95 to 105 ns | Sigma of the mean |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typical | 1.0 V | 29, 100.17 ns | 29, 99.85 ns | 0.32% | 99.92% | 99.39% | 1.40% |
-| typical | 2.0 V | 84, 101.78 ns | 84, 101.54 ns | 0.23% | 99.98% | 99.56% | 0.96% |
-| slow_cold | 1.0 V | 29, 99.84 ns | 29, 99.78 ns | 0.07% | 99.89% | 99.09% | 1.43% |
-| slow_cold | 2.0 V | 84, 101.88 ns | 85, 100.93 ns | 0.94% | 99.87% | 99.16% | 1.04% |
-| fast_hot | 1.0 V | 29, 99.87 ns | 29, 99.05 ns | 0.82% | 99.95% | 99.74% | 1.37% |
-| fast_hot | 2.0 V | 84, 101.52 ns | 85, 100.79 ns | 0.73% | 100.00% | 99.90% | 0.90% |
+| typical | 1.0 V | 28, 99.81 ns | 28, 99.77 ns | 0.04% | 100.00% | 99.95% | 1.17% |
+| typical | 2.0 V | 81, 101.91 ns | 81, 101.83 ns | 0.07% | 100.00% | 99.90% | 0.80% |
+| slow_cold | 1.0 V | 28, 99.69 ns | 28, 99.47 ns | 0.22% | 99.98% | 99.87% | 1.19% |
+| slow_cold | 2.0 V | 81, 101.85 ns | 81, 101.87 ns | 0.02% | 99.99% | 99.72% | 0.86% |
+| fast_hot | 1.0 V | 28, 100.14 ns | 28, 99.50 ns | 0.65% | 100.00% | 99.97% | 1.18% |
+| fast_hot | 2.0 V | 82, 100.84 ns | 82, 100.80 ns | 0.04% | 100.00% | 99.99% | 0.76% |
 
 The yield is the share of 10,000 model columns, each with its own DAC legs, sinks, comparator
 offset and noise, whose mean dead time over the seven live pixels lies within 95 to 105 ns. The
 row model_yield holds it at typical (at least 99.7%) in its own bench, model_yield, which runs
 the block testbenches and the Monte Carlo without the shortened column. The mismatch runs gave
-a unit sigma of 2.2 to 2.5% for the DAC, a sink sigma of 0.99 to 1.20% (the larger of the
-two codes) and a comparator offset sigma of 3.3 to 5.0 mV over the corners; the comparator's
-noise estimate is 0.40 to 0.50 mV rms. With 16 comparators the offset sigma carries its
-sampling scatter (4.27 and 3.87 mV at typical, against 5.03 and 4.39 mV from the 40 samples of
+a unit sigma of 1.9 to 2.3% for the DAC, a sink sigma of 0.77 to 0.92% (the larger of the two
+codes) and a comparator offset sigma of 3.3 to 5.0 mV over the corners; the comparator's noise
+estimate is 0.40 to 0.50 mV rms. With 16 comparators the offset sigma carries its sampling
+scatter (4.27 and 3.87 mV at typical, against 5.03 and 4.39 mV from the 40 samples of
 comparator_offset).
 
-In two of the six runs (slow_cold and fast_hot at vex 2.0 V) the shortened column chose one
-code more than the model. `make sweep` ran the model testbench at vex 1.5 V, where the column
-chose one code more at all three corners, with errors of 1.06 to 1.33% (outside CI, extracted
-DAC array). The extracted DAC is still settling while the replica ramps (-0.15 LSB 120 ns after
-the 64 to 96 step, dac testbench), which slows the ramp, and the model takes the settled current
-of every code. The eight seeds below lean the same way. The largest error is 0.94%, against
-the row's 3%.
+In this run the model's code equals the shortened column's at all six points. In the run before
+the pixel was drawn the column kept one code more than the model in two of six points, and in
+all three points of `make sweep` at vex 1.5 V; the sweep on the drawn tile is in the datasheet.
 
 The planted fault tests/faults/sink_quarter_area.patch draws the pixel sink at its W/L with a
-quarter of its gate area. The calibration takes up the shift of its current, but its
-mismatch doubles (sink sigma 2.26%). In the CI run the fault's model_yield fell to 94.18% at
-typical at both excess levels, against the row's 99.7%, while the calibrated dead time stayed at
-99.7 and 101.9 ns (codes 27 and 75), as a run of the same copy by hand showed.
+quarter of its gate area, in the schematic and the tile alike. The calibration takes up the
+shift of its current, but its mismatch grows about threefold (sink sigma 2.50% against 0.84%).
+In the CI run the fault's model_yield fell to 92.12% at vex 1.0 V and 90.72% at 2.0 V
+(typical), against the row's 99.7%, while the model's calibrated dead time stayed at 99.84 and
+102.29 ns (codes 26 and 72). tests/faults/sense_pmos_short.patch draws the sense inverter's weak
+PMOS at 0.45 um rather than 20 um, again in both, and the sense trip rose to 0.84 V at
+slow_cold against the row's 0.8 V.
 
 ### Column under mismatch, eight seeds
 
 `make seeds` ran the column testbench (extracted DAC array, FSM through d_cosim) with mismatch
 seeds 1 to 8 at typical, eight runs at once with one ngspice thread each (benches/seeds.toml,
-outside CI). Every sample holds 95 to 105 ns:
+outside CI). These runs come from the design before the pixel was drawn: the pixel schematic with
+its estimated wire loads, the DAC's first drawing with steering switches of 2^k fingers, and
+sinks that followed the mask alone. They have not been run again on the drawn tile. Every sample
+held 95 to 105 ns:
 
 | Seed | vex 1.0 V code | vex 1.0 V mean dead time | vex 2.0 V code | vex 2.0 V mean dead time |
 | --- | --- | --- | --- | --- |
@@ -203,7 +223,8 @@ model lacks.
 
 `make crossings` ran the column, the dac and the comparator once at the crossings that the
 supply and temperature ranges allow, with the extracted DAC array (benches/crossings.toml,
-outside CI, 37.5 CPU-minutes). Every row held:
+outside CI, 37.5 CPU-minutes). Like the seeds, these runs come from the design before the pixel
+was drawn and have not been run again on the drawn tile. Every row held:
 
 | Figure | vex | ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V | ff, 85 C, vdd 2.97 V, vdd_logic 1.08 V |
 | --- | --- | --- | --- |
