@@ -368,3 +368,11 @@ within 0.001 uA and its settling within 0.01 LSB). Two changes were tried and no
 clock stopped after the calibration, which would hide whatever the FSM does after done, and
 DAC nodesets in the model's dac_mismatch testbench, which sent one run into "timestep too small"
 1.8 us into its transient.
+
+Stale stack netlist
+-------------------
+
+The stack's schematic netlist carries the pixel subcircuit, but its make rule depended only on
+cells/pixel_stack.sch and the pixel's symbol. A change of cells/pixel.sch alone left
+build/cells/pixel_stack.spice stale, and the stack's extraction then failed LVS against the old
+sizes (found with the two circuit faults applied to a copy). The rule now names cells/pixel.sch.
