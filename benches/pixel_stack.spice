@@ -1,9 +1,9 @@
 pixel_stack testbench: the end live pixel and the one beside the replica against the replica, in the drawn stack
 
 .include $ROOT/benches/spad.spice
+.include $ROOT/benches/codes.spice
 
-* typical calibrated currents at each excess level (codes 29 and 84)
-.param isink={vex > 1.5 ? 37.4u : 19.1u}
+.param isink={calibrated_current}
 .param t_release=25n
 .param t_end=190n
 .param t_inner=350n
@@ -27,10 +27,10 @@ xspad3 vex anode3 trigger3 spad
 xspad_replica vex anode_replica 0 spad
 
 * the replica's anode carries the comparator's input device and its kick-cancel device, as between strobes,
-* and 100 um of Metal3 route to them
+* with the comparator's input wiring (5 fF) and the floorplan's 4 um route to it (0.26 fF)
 xinput 0 anode_replica 0 vdd sg13_hv_pmos w=4u l=2u ng=2 m=1
 xcancel vdd anode_replica vdd vdd sg13_hv_pmos w=4u l=2u ng=2 m=1
-xroute anode_replica 0 cparasitic C=6.3f
+xroute anode_replica 0 cparasitic C={5f + 0.26f}
 
 * one-cycle charge of the replica, driven as the pixel testbench drives hold, since the compensation was trimmed
 * with this edge

@@ -161,3 +161,10 @@ C {lab_pin.sym} 2400 530 0 1 {name=p112 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2600 500 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 2600 470 0 1 {name=p113 lab=qb}
 C {lab_pin.sym} 2600 530 0 1 {name=p114 lab=vss}
+T {input wiring to the pair and the kick-cancel gates, alike on both inputs} 2800 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 500 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2800 470 0 1 {name=p115 lab=inp}
+C {lab_pin.sym} 2800 530 0 1 {name=p116 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3000 500 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3000 470 0 1 {name=p117 lab=inn}
+C {lab_pin.sym} 3000 530 0 1 {name=p118 lab=vss}

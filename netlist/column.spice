@@ -7,18 +7,19 @@
 + done saturated code0 code1 code2 code3 code4 code5 code6
 xcore vdd vdd_logic vss vex iref clk rst_n clear mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 anode_replica
 + done saturated code0 code1 code2 code3 code4 code5 code6 bias clear_hv fsm_hold0 fsm_hold1 fsm_hold2 fsm_hold3 fsm_hold4 fsm_hold5 fsm_hold6 fsm_hold7 column_core
-xslice0 vdd vdd_logic vss vex bias clear_hv fsm_hold0 anode0 hit0 pixel_slice
-xslice1 vdd vdd_logic vss vex bias clear_hv fsm_hold1 anode1 hit1 pixel_slice
-xslice2 vdd vdd_logic vss vex bias clear_hv fsm_hold2 anode2 hit2 pixel_slice
-xslice3 vdd vdd_logic vss vex bias clear_hv fsm_hold3 anode3 hit3 pixel_slice
-xslice4 vdd vdd_logic vss vex bias clear_hv fsm_hold4 anode4 hit4 pixel_slice
-xslice5 vdd vdd_logic vss vex bias clear_hv fsm_hold5 anode5 hit5 pixel_slice
-xslice6 vdd vdd_logic vss vex bias clear_hv fsm_hold6 anode6 hit6 pixel_slice
-xslice7 vdd vdd_logic vss vex bias clear_hv fsm_hold7 anode7 hit7 pixel_slice
+* hold, hold_n and hit routes over the stack to each slice's level shifters, longest for slice 0
+xslice0 vdd vdd_logic vss vex bias clear_hv fsm_hold0 anode0 hit0 pixel_slice wire_hold=17.65f wire_hold_n=17.04f wire_hit=16.67f
+xslice1 vdd vdd_logic vss vex bias clear_hv fsm_hold1 anode1 hit1 pixel_slice wire_hold=16.14f wire_hold_n=15.53f wire_hit=15.16f
+xslice2 vdd vdd_logic vss vex bias clear_hv fsm_hold2 anode2 hit2 pixel_slice wire_hold=14.64f wire_hold_n=14.02f wire_hit=13.65f
+xslice3 vdd vdd_logic vss vex bias clear_hv fsm_hold3 anode3 hit3 pixel_slice wire_hold=13.13f wire_hold_n=12.52f wire_hit=12.15f
+xslice4 vdd vdd_logic vss vex bias clear_hv fsm_hold4 anode4 hit4 pixel_slice wire_hold=12.46f wire_hold_n=11.85f wire_hit=11.48f
+xslice5 vdd vdd_logic vss vex bias clear_hv fsm_hold5 anode5 hit5 pixel_slice wire_hold=10.96f wire_hold_n=10.35f wire_hit=9.97f
+xslice6 vdd vdd_logic vss vex bias clear_hv fsm_hold6 anode6 hit6 pixel_slice wire_hold=9.45f wire_hold_n=8.84f wire_hit=8.47f
+xslice7 vdd vdd_logic vss vex bias clear_hv fsm_hold7 anode7 hit7 pixel_slice wire_hold=6.07f wire_hold_n=5.46f wire_hit=5.09f
 .ends column
 
 * one pixel with its hold interface and its hit back down to 1.2 V
-.subckt pixel_slice vdd vdd_logic vss vex bias clear_hv fsm_hold anode hit
+.subckt pixel_slice vdd vdd_logic vss vex bias clear_hv fsm_hold anode hit wire_hold=6.07f wire_hold_n=5.46f wire_hit=5.09f
 xbuf_hold logic_hold fsm_hold vdd_logic vss sg13g2_buf_1
 xup_hold vdd vdd_logic vss logic_hold hold_hv hold_hv_b level_up
 
@@ -28,6 +29,12 @@ xpixel vdd vss vex anode anode bias hold_hv_b hold_hv clear_hv hit_hv pixel
 
 xdown_hit vdd_logic vss hit_hv hit_b level_down
 xinv_hit hit hit_b vdd_logic vss sg13g2_inv_1
+
+* routes to the tile's top edge, and the stack's anode strap and hold wiring that a lone tile lacks
+xwire_hold hold_hv vss cparasitic C={wire_hold + 1.43f}
+xwire_hold_n hold_hv_b vss cparasitic C={wire_hold_n}
+xwire_hit hit_hv vss cparasitic C={wire_hit}
+xwire_anode anode vss cparasitic C=3.37f
 .ends pixel_slice
 
 * calibration FSM, DAC, replica, comparator and ladder, with the column's level shifters
@@ -92,4 +99,21 @@ xladder vex vss tap ladder
 xcomparator vdd vss anode_replica tap clock_hv above comparator
 xdown_above vdd_logic vss above above_b level_down
 xinv_above comp above_b vdd_logic vss sg13g2_inv_1
+
+* estimated routes between the blocks, and the stack's own wiring that nine lone tiles lack
+xwire_bias bias vss cparasitic C={0.81f + 1.48f}
+xwire_replica anode_replica vss cparasitic C={0.26f + 1.84f}
+xwire_tap tap vss cparasitic C=0.75f
+xwire_release charge_hv vss cparasitic C={2.43f + 1.43f}
+xwire_strobe clock_hv vss cparasitic C=0.22f
+xwire_clear clear_hv vss cparasitic C={0.82f + 3.50f}
+xwire_code0 code_hv0 vss cparasitic C=5.17f
+xwire_code1 code_hv1 vss cparasitic C=3.98f
+xwire_code2 code_hv2 vss cparasitic C=2.80f
+xwire_code3 code_hv3 vss cparasitic C=1.61f
+xwire_code4 code_hv4 vss cparasitic C=2.19f
+xwire_code5 code_hv5 vss cparasitic C=3.37f
+xwire_code6 code_hv6 vss cparasitic C=4.56f
+xwire_above above vss cparasitic C=0.22f
+xwire_comp comp vss cparasitic C=9.72f
 .ends column_core

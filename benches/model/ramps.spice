@@ -43,8 +43,10 @@ rc5 c5 code5 2k
 rc6 c6 code6 2k
 xdac vdd 0 iref code0 code1 code2 code3 code4 code5 code6 bias dac
 
-* bias line wiring
-xwire bias 0 cparasitic C=200f
+* the column's estimated routes, as in pixel_match
+xwire_bias bias 0 cparasitic C={0.81f + 1.48f}
+xwire_anode anode 0 cparasitic C=3.37f
+xwire_replica anode_replica 0 cparasitic C={0.26f + 1.84f}
 
 * live pixel
 xpixel vdd 0 vex anode anode bias vdd 0 0 hit pixel
@@ -74,14 +76,9 @@ xup vdd vdd_logic 0 charge hold hold_b level_up
 * column wiring on the complementary output
 chold_b hold_b 0 0.1p
 
-* seven more pixels, masked as during calibration
-xmasked1 vdd 0 vex anode1 anode1 bias vdd vdd vdd hit1 pixel
-xmasked2 vdd 0 vex anode2 anode2 bias vdd vdd vdd hit2 pixel
-xmasked3 vdd 0 vex anode3 anode3 bias vdd vdd vdd hit3 pixel
-xmasked4 vdd 0 vex anode4 anode4 bias vdd vdd vdd hit4 pixel
-xmasked5 vdd 0 vex anode5 anode5 bias vdd vdd vdd hit5 pixel
-xmasked6 vdd 0 vex anode6 anode6 bias vdd vdd vdd hit6 pixel
-xmasked7 vdd 0 vex anode7 anode7 bias vdd vdd vdd hit7 pixel
+* seven more live pixels, idle with their anodes armed and their sinks on the bias line, as in
+* pixel_match: they only load the bias line, so one instance of seven stands for them
+xidle vdd 0 vex anode_idle anode_idle bias vdd 0 0 hit_idle pixel m=7
 
 .csparam supply={vdd}
 .csparam excess={vex}
