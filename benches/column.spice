@@ -2,12 +2,14 @@ column: calibration, lone-pixel dead times, hit frames and idle power
 
 .include $ROOT/netlist/column.spice
 .include $ROOT/benches/spad.spice
+.include $ROOT/benches/codes.spice
 
 .model fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibration.vvp"] delay=10p
 
 * at 2.0 V the run ends after the lone-pixel frames
 .param tstop={vex > 1.5 ? 3.1u : 3.5u}
 .csparam excess={vex}
+.csparam listed_code={calibrated_code}
 .param frame=150n
 .param unmask_frame=1.75u
 .param lone=2.05u
@@ -111,7 +113,10 @@ ccode6 code6 0 5f
 + v(trig0) v(trig1) v(trig2) v(trig3) v(trig4) v(trig5) v(trig6) v(trig7)
 + v(anode0) v(anode1) v(anode2) v(anode3) v(anode4) v(anode5) v(anode6) v(anode7) v(anode_replica)
 + v(xcolumn.xcore.charge_hv) v(xcolumn.xcore.clock_hv) i(vdd) i(vlogic) i(vex)
-.tran 0.1n {tstop} 0 5n
+* After a clock corner ngspice steps a tenth of the largest step, before the source has posted its
+* next corner, so with 5 ns the 0.1 ns clock edge was stepped over at about one edge in ten and
+* the FSM saw it up to 0.45 ns late. A 0.8 ns largest step keeps that step inside the edge.
+.tran 0.1n {tstop} 0 0.8n
 
 * calibration
 .meas tran reset_release when v(rst_n)={vdd_logic/2} rise=1
@@ -150,6 +155,8 @@ foreach bit 0 1 2 3 4 5 6
   let weight = 2 * weight
 end
 echo code = $&code
+let code_offset = code - listed_code
+echo code_offset = $&code_offset
 meas tran level find v(saturated) at=1.7u
 let saturated = level > threshold
 echo saturated = $&saturated

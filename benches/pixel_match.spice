@@ -1,9 +1,9 @@
 pixel_match testbench: one live pixel against the replica on the dac bias line
 
 .include $ROOT/benches/spad.spice
+.include $ROOT/benches/codes.spice
 
-* typical calibrated code at each excess level, read off the column testbench
-.param code={vex > 1.5 ? 84 : 29}
+.param code={calibrated_code}
 .param t_release=30n
 .param t_trigger=200n
 
@@ -30,11 +30,14 @@ rc5 c5 code5 2k
 rc6 c6 code6 2k
 xdac vdd 0 iref code0 code1 code2 code3 code4 code5 code6 bias dac
 
-* bias line wiring
-xwire bias 0 cparasitic C=200f
+* the column's estimated routes: bias from the master diode to the stack, the live anode's strap and
+* the replica's route to the comparator, each with the stack's wiring that a lone tile lacks
+xwire_bias bias 0 cparasitic C={0.81f + 1.48f}
+xwire_anode anode 0 cparasitic C=3.37f
+xwire_replica anode_replica 0 cparasitic C={0.26f + 1.84f}
 
 * live pixel
-xpixel vdd 0 vex anode anode bias vdd 0 0 hit pixel
+xpixel vdd 0 vex anode anode bias vdd 0 clear hit pixel
 xspad vex anode trigger spad
 vtrigger trigger 0 pwl(0 0 {t_trigger} 0 {t_trigger + 0.2n} 1 {t_trigger + 1n} 1 {t_trigger + 1.2n} 0)
 * level_down input
@@ -49,6 +52,13 @@ xladder vex 0 tap ladder
 * level_down input
 cdecision decision 0 5f
 
+* The operating point leaves the live pixels' hit latches and the comparator's output latch balanced,
+* and they fell either way at the first edge, so a clear pulse and an initial state set them as a
+* column leaves them.
+vclear clear_source 0 pwl(0 {vdd} 5n {vdd} 5.5n 0)
+rclear clear_source clear 1k
+.ic v(decision)=0 v(xcomparator.qb)={vdd}
+
 * charge pulse, one cycle ending at release
 vcharge charge_source 0 pwl(0 0 {t_release - 20n} 0 {t_release - 19.9n} {vdd_logic}
 + {t_release} {vdd_logic} {t_release + 0.1n} 0)
@@ -60,7 +70,7 @@ chold_b hold_b 0 0.1p
 * seven more live pixels, idle with their anodes armed and their sinks on the bias line, as after
 * a calibration. They only load the bias line, so one instance of seven stands for them and they
 * share one mismatch draw. Without them the pixel ran 0.2% longer against the replica at vex 2.0 V.
-xidle vdd 0 vex anode_idle anode_idle bias vdd 0 0 hit_idle pixel m=7
+xidle vdd 0 vex anode_idle anode_idle bias vdd 0 clear hit_idle pixel m=7
 
 .save v(anode) v(trigger) v(anode_replica) v(hold) v(bias)
 .options method=gear reltol=1e-4

@@ -48,7 +48,7 @@ vdark dark 0 0
 xcore vdd vdd_logic 0 vex iref clk rst_n clear mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 anode_replica
 + done saturated code0 code1 code2 code3 code4 code5 code6 bias clear_hv
 + hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7 column_core
-xslice vdd vdd_logic 0 vex bias clear_hv hold0 anode hit pixel_slice
+xslice vdd vdd_logic 0 vex bias clear_hv hold0 anode hit pixel_slice wire_hold=17.65f wire_hold_n=17.04f wire_hit=16.67f
 
 * 5 fF on each output stands for the reading logic
 chit hit 0 5f
@@ -65,7 +65,8 @@ ccode6 code6 0 5f
 .options method=gear
 .save v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(trigger) v(anode)
 + v(anode_replica) v(xcore.tap) v(xcore.charge_hv) v(xcore.clock_hv)
-.tran 0.1n {trigger + 120n} 0 5n
+* a 0.8 ns largest step, as in the column testbench, keeps every clock edge in the FSM's view
+.tran 0.1n {trigger + 120n} 0 0.8n
 
 .meas tran reset_release when v(rst_n)={vdd_logic/2} rise=1
 .meas tran done_rise when v(done)={vdd_logic/2} rise=1
