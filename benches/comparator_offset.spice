@@ -30,11 +30,12 @@ cout out 0 2f
 .save v(inp) v(tap) v(clk_n) v(out)
 
 .csparam half={vdd/2}
-.csparam stop_after={0.43u}
 
 .control
-* the run stops once out has flipped back high after strobe 21, since nothing later is read
-stop when time > $&stop_after when v(out) > $&half
+* the run stops at the first point with out high once strobe 21 has fallen, since nothing later is
+* read. Both bounds lie on corners of vclk (410 and 420 ns), so neither adds a breakpoint.
+stop when time > 410n when v(clk_n) < $&half when v(out) > $&half
+stop when time > 420n when v(out) > $&half
 tran 1n 0.76u
 
 * inp - tap at strobe 21, in periodic steady state, plus 1 mV for every strobe up to the
