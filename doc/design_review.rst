@@ -7,7 +7,9 @@ data. A second reading of the plan and the specification added the cases R1 and 
 table gives each failing case, its severity, the fix, and the run that covers it with its
 result where it has run. A second round read the plan's extension to every leaf drawn and to
 the dead-time modes, by hand calculation against the landed project, and found S1 to S5; S6
-came from reading the calibration sequence against the references. Results of DR1 to R2 come
+came from reading the calibration sequence against the references. A third round read the
+plan's 32-pixel column and its hot-pixel search by hand calculation, with the kit's oxide
+thickness and the extracted tile's figures, and found T1 to T5. Results of DR1 to R2 come
 from runs before the pixel was drawn, with the extracted DAC array of its first drawing and the
 other blocks as schematics. Results of S2 to S5 come from the CI run of ``.ci/run`` on the
 drawn pixel tiles and the DAC with one-finger switches, both extracted.
@@ -186,4 +188,45 @@ drawn pixel tiles and the DAC with one-finger switches, both extracted.
      - A kept bit is confirmed, or the result checked and the search repeated, and a search
        that could not be confirmed is flagged.
      - open: not built yet
-
+   * - T1
+     - A burst of all 32 pixels within 1 ns at vex 2.0 V, code 81, puts 0.32 pC on about
+       1.9 pF of sink gates and lifts the bias line by about 170 mV. A class-A driver with a
+       10 uA tail slews for 25 ns, and every pixel runs about 15% short. When busy falls, 32
+       sink gates held at vss take about 1 pC from the line, so the first hits after done run
+       long.
+     - breaks the burst row, leaves the column unready after done
+     - A bias driver whose shunt device sinks at least 0.3 mA when the line rises, stable with
+       the replica's gate alone and with all 33 gates; done rises 8 cycles after busy falls.
+     - open: the bias driver is not built yet
+   * - T2
+     - 85 C, ordinary pixels at 1e5 counts per second: a fixed threshold of 8 counts in 2^10
+       frames masks an ordinary pixel with probability 0.99, so every search fills its mask
+       list with good pixels.
+     - breaks the hot-pixel search when warm
+     - The search window closes once the live pixels have counted 1.5 counts a pixel, or at
+       its longest; a pixel at 8 counts by then is hot.
+     - open: the hot-pixel search is not built yet
+   * - T3
+     - The 32-pixel column at typical holds about 3,000 devices over 4.7 us, about 31
+       CPU-minutes a run, on top of a CI already near its limit.
+     - breaks the CI budget
+     - The whole 32-pixel column runs in a make target at three corners; CI holds the burst
+       row on a short testbench of under 0.5 us.
+     - open: the 32-pixel column is not built yet
+   * - T4
+     - Typical, the column idle after done with the clock running: the search adds 40
+       flip-flops for eight pixels and 160 for 32, 0.1 to 0.7 mW that no row sees, on top of
+       the FSM's 79 uW.
+     - breaks the power budget, unseen
+     - The search's flip-flops are clocked through the kit's integrated clock gate only
+       during a search, and the FSM's idle power becomes a row of the flow.
+     - open: the search and its clock gate are not built yet
+   * - T5
+     - A burst of 32 at code 127: a sink copies the master diode's gate, so its error is its
+       source's rise against the master diode's source. A feed like the stack of eleven's
+       adds 1.4 to 2.1 mV, -0.6 to -0.9% on the pixels near the replica, which a
+       capacitance-only extraction cannot show.
+     - costs most of the burst row's margin, unseen
+     - The master diode's source reaches the top-metal strap at the replica's tile on a line
+       of its own; the drop under a burst at code 127 is calculated from the drawn widths.
+     - open: the 32-pixel column and its rails are not drawn yet
