@@ -24,9 +24,12 @@ iref vdd iref 2.5u
 vcathode cathode 0 {vex}
 
 * clock, reset released 1 ns after a rising edge
+* reset falls at 0.2 ns rather than at time zero, because the co-simulator hands the FSM its inputs
+* at time zero before any process waits on them. A reset held from the start is then no edge, and every
+* FSM output stays unknown (0.6 V from the bridges) until the first clock edge.
 vclk clk_source 0 pulse(0 {vdd_logic} 10n 0.1n 0.1n 9.9n 20n)
 rclk clk_source clk 200
-vreset reset_source 0 pwl(0 0 51n 0 51.2n {vdd_logic})
+vreset reset_source 0 pwl(0 {vdd_logic} 0.2n {vdd_logic} 0.4n 0 51n 0 51.2n {vdd_logic})
 rreset reset_source rst_n 200
 
 * frame clear, 3 ns at the end of every frame
@@ -69,6 +72,22 @@ vtrig5 trig5 0 pwl(0 0 {lone+5*frame+10n} 0 {lone+5*frame+10.2n} 1 {lone+5*frame
 vtrig6 trig6 0 pwl(0 0 {lone+6*frame+10n} 0 {lone+6*frame+10.2n} 1 {lone+6*frame+11n} 1 {lone+6*frame+11.2n} 0
 + {burst+10.9n} 0 {burst+11.1n} 1 {burst+11.9n} 1 {burst+12.1n} 0)
 vtrig7 trig7 0 pulse(0 1 {lone+20n} 0.2n 0.2n 0.6n {frame})
+
+* FSM inputs on accepted time points
+* d_cosim steps ngspice back to an FSM output that falls inside an accepted step, and a rejection of
+* that shorter step can land before the time the FSM has reached (Icarus stops on a time reversal).
+* These copies of column_core's input bridges put a breakpoint on every input edge that can move an
+* output, comp excepted. The clock copy stops after 80 cycles, past done, because landed edges in the
+* lone frames moved the mean dead time at 2.0 V by 0.09%.
+vclk_landed clk_landed_source 0 pulse(0 {vdd_logic} 10n 0.1n 0.1n 9.9n 20n 80)
+rclk_landed clk_landed_source clk_landed 200
+atap [clk_landed rst_n mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7]
++ [tap_clk tap_rst_n tap_mask0 tap_mask1 tap_mask2 tap_mask3 tap_mask4 tap_mask5 tap_mask6 tap_mask7] tap
+aland [tap_clk tap_rst_n tap_mask0 tap_mask1 tap_mask2 tap_mask3 tap_mask4 tap_mask5 tap_mask6 tap_mask7]
++ [land_clk land_rst_n land_mask0 land_mask1 land_mask2 land_mask3 land_mask4 land_mask5 land_mask6 land_mask7] land
+.model tap adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=10p fall_delay=10p
+* a flat output sets no breakpoint at the end of a ramp
+.model land dac_bridge out_low=0 out_high=0 out_undef=0
 
 * spads; the replica's stays dark
 xspad0 cathode anode0 trig0 spad

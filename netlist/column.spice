@@ -1,4 +1,7 @@
 * thorn-quench column: eight pixel slices on the calibration core
+* The route loads (wire_* parameters and xwire_* instances) are typed in from the table that
+* scripts/floorplan_routes.py prints for the column's floorplan (doc/pixel_layout.rst, section
+* "Column floorplan"); the second term of a sum is the stack's own wiring that a lone tile lacks.
 
 .subckt column vdd vdd_logic vss vex iref clk rst_n clear
 + mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7

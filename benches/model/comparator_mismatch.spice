@@ -85,6 +85,10 @@ x14 vdd vdd_logic vex clock_hv4 index set_gate step inp14 tap14 above14 instance
 x15 vdd vdd_logic vex clock_hv4 index set_gate step inp15 tap15 above15 instance
 x16 vdd vdd_logic vex clock_hv4 index set_gate step inp16 tap16 above16 instance
 
+* 1 Tohm from every node to ground: at fast_hot, vex 1.0 V, the sixteen latches' first strobe
+* stopped the run with a time step too small (251 ns). With it the sigma at typical, vex 1.0 V,
+* moved from 4.2693 to 4.2700 mV.
+.options rshunt=1e12
 .tran 1n 1.11u 0 20n
 
 .control
