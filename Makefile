@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells rtl layout plots sweep test signoff crossings seeds clean
+.PHONY: all cells rtl layout plots sweep test signoff crossings seeds convergence clean
 
 all: cells rtl layout
 
@@ -80,6 +80,15 @@ plots: build/layout/dac.gds build/layout/pixel.gds build/layout/pixel_stack.gds
 # the model testbench between the two excess levels, once outside CI, for the dead-time plot
 sweep: all
 	signoff sim signoff/column.toml model --at vex=1.5 -j 3 --out build/sweep
+
+# the column at typical, vex 1.0 V, with a tenth of CI's reltol and a tenth of its largest step,
+# once outside CI; the README keeps the figures beside CI's
+convergence: all
+	@mkdir -p build/convergence
+	sed 's/^\.tran 0\.1n {tstop} 0 0\.8n$$/.tran 0.1n {tstop} 0 0.08n/' benches/column.spice > build/convergence/column_step.spice
+	grep -q '^\.tran 0\.1n {tstop} 0 0\.08n$$' build/convergence/column_step.spice
+	signoff sim benches/convergence_reltol.toml column --corner typical --at vex=1.0 --samples 0 -j 1 --out build/convergence/reltol
+	signoff sim benches/convergence_step.toml column --corner typical --at vex=1.0 --samples 0 -j 1 --out build/convergence/step
 
 clean:
 	rm -rf build
