@@ -18,10 +18,16 @@ ibias vdd bias {isink}
 xdiode bias bias 0 0 sg13_hv_nmos w=8u l=2u ng=2 m=1
 
 * the stack as after a calibration: every live pixel unmasked with its anode armed and its sink on
-xstack vdd 0 vex bias 0 anode0 anode1 anode2 anode3 anode_replica anode4 anode5 anode6 anode7
+xstack vdd 0 vex bias clear anode0 anode1 anode2 anode3 anode_replica anode4 anode5 anode6 anode7
 + 0 0 0 0 hold_replica 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd
 + hit0 hit1 hit2 hit3 hit4 hit5 hit6 hit7 hit_replica pixel_stack
+* The operating point leaves the hit latches balanced, and they fell either way at the first step
+* (at fast_hot the two pixels read 0.31 percentage points apart at vex 2.0 V), so a clear pulse in the
+* first 5 ns sets them as a column's clear leaves them, as in pixel_match.
+vclear clear_source 0 pwl(0 {vdd} 5n {vdd} 5.5n 0)
+rclear clear_source clear 1k
+
 xspad0 vex anode0 trigger0 spad
 xspad3 vex anode3 trigger3 spad
 xspad_replica vex anode_replica 0 spad
@@ -48,7 +54,7 @@ vtrigger3 trigger3 0 pwl(0 0 {t_inner} 0 {t_inner + 0.2n} 1 {t_inner + 1n} 1 {t_
 .csparam t_end={t_end}
 .csparam t_inner={t_inner}
 
-.save v(anode0) v(anode3) v(anode_replica) v(hold_replica) v(trigger0) v(trigger3) v(bias)
+.save v(anode0) v(anode3) v(anode_replica) v(hold_replica) v(trigger0) v(trigger3) v(bias) v(hit0) v(hit3)
 .tran 0.5n {t_stop}
 
 * both pixels are printed under one name, so that one row holds each of them against the replica
