@@ -84,8 +84,8 @@ change of vex or temperature calls for a reset.
 Electrical characteristics
 --------------------------
 
-Figures come from the CI run of ``.ci/run`` on a fresh clone of the commit that draws the pixel
-tile, unless a row names another run. Column, pixel and matching figures are simulated with the
+Figures come from the CI run of ``.ci/run`` on a fresh clone of commit 3eb5308, with the
+column's wire loads from its floorplan, unless a row names another run. Column, pixel and matching figures are simulated with the
 extracted DAC array and the extracted pixel tile for every pixel and the replica, the comparator,
 ladder and level shifters from their schematics, and the FSM through d_cosim. Corners are
 typical (tt, 27 C, 3.3 V, 1.2 V), slow_cold (ss, -40 C, 2.97 V, 1.08 V, rppd and MIM at wcs) and
@@ -104,35 +104,35 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - From (testbench)
    * - Mean pixel dead time after calibration (limit 95 to 105)
      - vex 1.0 V
-     - 99.40
-     - 99.47
-     - 99.47
+     - 99.55
+     - 99.70
+     - 99.73
      - ns
      - extracted DAC and tiles (column)
    * -
      - vex 2.0 V
-     - 100.83
-     - 101.60
-     - 101.60
+     - 100.90
+     - 100.94
+     - 101.03
      - ns
      - extracted DAC and tiles (column)
    * - Calibrated code
      - vex 1.0 / 2.0 V
-     - 28 / 81
-     - 28 / 81
+     - 28 / 82
+     - 28 / 82
      - 28 / 82
      -
      - extracted DAC and tiles (column)
    * - Pixel dead-time sigma against the replica (limit 4, stretch 2)
      - typical, vex 1.0 V, 40 samples
      -
-     - 1.55
+     - 1.53
      -
      - %
      - extracted DAC and tiles (pixel_match)
    * - Comparator offset sigma at the tap (limit 10)
      - typical, 40 samples, vex 2.0 / 1.0 V
-     - 4.39
+     - 4.35
      -
      - 5.03
      - mV
@@ -162,21 +162,21 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - typical, vex 1.0 / 2.0 V
      - 186
      -
-     - 246
+     - 247
      - uW
      - extracted DAC and tiles (column)
    * - Current of vex during a search, live pixels unmasked
      - vex 1.0 V
-     - 17.9
-     - 18.4
-     - 18.9
+     - 17.95
+     - 18.41
+     - 18.96
      - uA
      - extracted DAC and tiles (column)
    * -
      - vex 2.0 V
-     - 36.2
-     - 37.0
-     - 38.0
+     - 36.26
+     - 37.08
+     - 38.11
      - uA
      - extracted DAC and tiles (column)
    * - FSM power, clock running
@@ -188,22 +188,22 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - routed FSM (logic_flow)
    * - Model against transistors on calibrated dead time (limit 3)
      - every corner, both vex
-     - 0.02
-     - 0.04 / 0.07
-     - 0.65
+     - 0.04
+     - 0.09 / 0.29
+     - 0.71
      - %
      - model, extracted DAC and tile (model)
    * - Model columns with the mean dead time in 95 to 105 ns (row: 99.7 at typical)
      - every corner, both vex
-     - 99.98
-     - 100.00 / 100.00
+     - 99.99
+     - 99.99 / 100.00
      - 100.00
      - %
      - model (model, model_yield)
    * - Single pixels in 95 to 105 ns
      - every corner, both vex
-     - 99.72
-     - 99.95 / 99.90
+     - 99.84
+     - 99.95 / 99.95
      - 99.99
      - %
      - model (model)
@@ -258,30 +258,30 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - schematic (comparator_noise in model)
    * - Burst frame mean dead time, seven pixels within 1 ns
      - vex 1.0 V
-     - 98.62
-     - 98.70
-     - 98.79
+     - 98.81
+     - 98.89
+     - 98.92
      - ns
      - extracted DAC and tiles (column)
    * - Release-to-strobe skew, less five cycles (limit 0.5)
      - both vex
-     - 0.15
-     - 0.40 / 0.45
-     - 0.46
+     - -0.042
+     - -0.037 / 0.022
+     - 0.029
      - ns
      - extracted DAC and tiles (column)
    * - Pixel against the replica in the stack, end pixel and pixel beside the replica
      - vex 1.0 V
-     - -1.13
-     - -1.13
-     - -1.09
+     - -1.65
+     - -1.14
+     - -1.14
      - %
      - extracted stack (pixel_stack)
    * -
      - vex 2.0 V
-     - 0.47
-     - 0.50
-     - 0.95
+     - 0.44
+     - 0.81
+     - 0.82
      - %
      - extracted stack (pixel_stack)
 
@@ -300,13 +300,14 @@ comparator's tap, offset, aperture lag and noise from testbenches under the colu
 pattern, all at the same corner and excess bias. Each of 10,000 model columns draws its own DAC
 leg errors (unit sigma 1.9 to 2.3%), replica and pixel sink errors (0.77 to 0.92%) and comparator
 offset (3.3 to 5.0 mV) from fixed-seed mismatch runs of those blocks, and a noise sample for each
-decision. 99.98% or more of the columns have a mean dead time within 95 to 105 ns at every corner
-and excess bias, and 99.72% or more of single pixels. The histogram shows typical (model).
+decision. 99.99% or more of the columns have a mean dead time within 95 to 105 ns at every corner
+and excess bias, and 99.84% or more of single pixels. The histogram shows typical (model).
 
 The model's sigma of the column mean is 1.17% at vex 1.0 V and 0.80% at 2.0 V (typical). Eight
-transistor columns under mismatch, run before the pixel was drawn (``make seeds``, schematic
-pixel), spread by 1.30% and 0.90% and calibrated 0.8 and 0.9 codes higher on average than the
-model of that design, which eight samples do not resolve.
+transistor columns under mismatch on the drawn column (``make seeds``, extracted DAC and tiles,
+outside CI) spread by 0.56% and 0.33%, with mean codes of 28.75 and 82.9 against 28 and 82
+without mismatch; eight samples do not settle whether the model's wider spread is a term that
+the transistors lack.
 
 .. image:: plots/yield_histogram.png
 
@@ -326,8 +327,9 @@ Curves
 The dead time against the excess bias shows the shortened column and the model from the model
 testbench (CI run at 1.0 and 2.0 V, ``make sweep`` at 1.5 V) and the column testbench's mean of
 seven pixels (CI run), all with the extracted DAC array and tiles. At vex 1.5 V the shortened
-column kept one code more than the model at typical (55 against 54, an error of 1.18%) and the
-same code at slow_cold and fast_hot (0.28% and 0.75%).
+column kept the model's code at typical and fast_hot (55, errors of 0.01% and 0.51%); its run at
+slow_cold stopped in the bench SPAD's diode and gives no point there. At slow_cold, vex 2.0 V,
+the transistors keep one code more than the model (82 against 81, an error of 0.71%).
 
 .. image:: plots/dead_time_vs_excess.png
 
@@ -364,9 +366,9 @@ Limitations
 -----------
 
 * Bursts. When all seven live pixels fire within 1 ns, their sinks pull the shared bias line and
-  each dead time is about 0.7% shorter than a lone pixel's (burst frame 98.62 to 98.79 ns against
-  99.40 to 99.47 ns at vex 1.0 V, column testbench, extracted DAC and tiles). Six pixels fired
-  15 ns apart give 99.23 to 99.31 ns.
+  each dead time is about 0.7% shorter than a lone pixel's (burst frame 98.81 to 98.92 ns against
+  99.55 to 99.73 ns at vex 1.0 V, column testbench, extracted DAC and tiles). Six pixels fired
+  15 ns apart give 99.40 to 99.54 ns.
 * Dead time between the calibrated code and the next. The search keeps the largest code whose
   replica ramp outlasts the strobe, so quantisation adds up to one LSB of current (1.7% at vex
   1.0 V, 0.9% at 2.0 V) to the spread.
@@ -385,8 +387,11 @@ Limitations
   model's mismatch sigmas come from runs of 16 to 32 instances and carry their sampling scatter.
   The count loss assumes a pixel that is insensitive for its whole dead time and ignores
   retriggering during the recharge.
-* The model testbench takes 8 to 10 CPU-minutes a corner and excess level in the CI run, about
-  5.5 of them in the shortened column (doc/failures.rst).
+* The model testbench takes about 3 to 4 CPU-minutes a corner and excess level in the CI run (56
+  to 98 s of block testbenches and 118 to 130 s of shortened column on the machine that ran it).
+* Bench runs that stop. Some column runs stop with a time step too small during a replica ramp or
+  in a dark bench SPAD at -40 C; which runs stop moves with changes that leave the figures in
+  place, and the cause is not found (doc/failures.rst). CI's runs and the eight seeds complete.
 
 Running it
 ----------
@@ -403,6 +408,6 @@ Command                                                                         
 ``signoff sim signoff/column.toml model --corner typical --at vex=1.0 --samples 0``         model against the shortened column, yield, count loss
 ``python3 -m thorn_quench.model build/.../parameters.json``                                  the model alone from a testbench's parameter file
 ``make test``                                                                               pytest, then ``signoff run`` on every configuration
-``make seeds``, ``make sweep``, ``make crossings``                                          runs outside CI: eight seeds, vex 1.5 V, crossings
+``make seeds``, ``make sweep``, ``make crossings``, ``make convergence``                    runs outside CI: eight seeds, vex 1.5 V, crossings, tolerance
 ``make plots``                                                                              these plots, from the runs of ``make test`` and ``make sweep``
 ==========================================================================================  ==============================================================

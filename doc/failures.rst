@@ -369,6 +369,39 @@ clock stopped after the calibration, which would hide whatever the FSM does afte
 DAC nodesets in the model's dac_mismatch testbench, which sent one run into "timestep too small"
 1.8 us into its transient.
 
+With every change in, the CI run of ``.ci/run`` on a fresh clone, alone on an 8-core machine,
+took 235 CPU-minutes and 37 minutes, against 150 allowed and 120 aimed at. Two thirds of it were
+the six column runs (95.5 minutes on the clock) and the six model points (55.9), whose number
+the specification's corners and both excess levels fix, and whose length is the calibration's
+1.46 us plus the frames that the rows read. Not tried: a coarser step limit or looser
+tolerances on the column, fewer mismatch samples or corners, which the rules forbid, and an
+extraction of the project's own that drops the DAC's 62 shorted dummies (about 5% of a column
+run).
+
+Run cost measured on two cores
+------------------------------
+
+The design review measured commit 7b4acca at 211.9 CPU-minutes with ``.ci/run`` held to two
+cores (109.4 minutes on the clock) and 229.5 on eight. The same measurement here (fresh clone,
+empty HOME, ``taskset -c 0,1``, GNU time) gave 84.9 CPU-minutes and 44 minutes: this machine
+runs the same work about 2.5 times faster, and per-run CPU times differ between machines more
+than any saving. Three attempts at the two largest items were measured and left out:
+
+* The FSM's clock made in the digital domain (d_osc or d_source straight into the FSM) saved 16%
+  of the column's CPU time, but the Icarus co-simulation printed "time reversal" at strobe
+  edges (section "Clock edges stepped over").
+* comparator_offset with fewer flat strobes, 4.8% and 8.9% less CPU in two variants, moved one
+  seed's offset by 1.2 mV; a changed clock edge of its strobe moved the decision delay. Only its
+  stop at the first decision after strobe 21 was kept (0.75% fewer iterations, figures in place).
+* pixel_match stopped earlier, or started from nodesets, moved its figures.
+
+The repairs then added cost: the 0.8 ns largest step (10% more Newton iterations in the column,
+section "Clock edges stepped over") and the landing bridges (about 3%). The CI run of commit
+79b3618 took 81.5 CPU-minutes and 41.9 minutes here, and that of commit 3eb5308, with the same
+figures and the stack testbench's clear pulse, 86.0 and 44.2: within the 150 and the 120 aimed at
+on this machine. By the review's ratio they would take about 200 to 215 on the review's machine,
+so the row ci_budget stays in signoff/pending with both figures.
+
 Stale stack netlist
 -------------------
 
@@ -376,3 +409,137 @@ The stack's schematic netlist carries the pixel subcircuit, but its make rule de
 cells/pixel_stack.sch and the pixel's symbol. A change of cells/pixel.sch alone left
 build/cells/pixel_stack.spice stale, and the stack's extraction then failed LVS against the old
 sizes (found with the two circuit faults applied to a copy). The rule now names cells/pixel.sch.
+
+Clock edges stepped over
+------------------------
+
+The release_skew row read 0.40 ns at typical, vex 1.0 V, where six of the seven bits gave -0.03
+ns. Bit 5's strobe came 0.40 ns late because the FSM saw that clock edge late. After a corner of
+a pulse source ngspice takes a first step of a tenth of the largest step before the source has
+posted its next corner, so with the column's 5 ns largest step the step after the start of a
+rising clock edge was 0.5 ns, longer than the 0.1 ns edge. In the column run 35 of the 350 rising
+edges were stepped over that way. The clock's only load is the FSM's input bridge, which samples
+at time points, so the FSM saw those edges up to 0.45 ns late. The column testbench and the
+shortened column now use a 0.8 ns largest step, whose tenth lies inside the edge: no edge is
+stepped over, the skew is -0.03 ns at every bit, and the lone dead time moved from 99.472 to 99.458
+ns at a cost of 10% more Newton iterations (54,158 to 59,520, typical, vex 1.0 V, before the wire
+loads). A 0.5 ns largest step gave the same figures within 0.002 ns at 17% more iterations.
+
+Tried and left out:
+
+* A kit buffer on the FSM's clock input, whose switching the error control would not step over.
+  It doubled the run's Newton iterations (116,122 against 69,225).
+* A clock with 1 ns edges and the 5 ns step: the crossing was still sampled 0.2 to 0.5 ns late.
+* The clock made in the digital domain (d_osc or d_source straight into the FSM), which saved 16%
+  of the column's CPU time: every run printed "time reversal" from the Icarus co-simulation at
+  strobe edges, where ngspice stepped back after the FSM had been advanced, and an FSM output
+  could be lost there.
+
+Bench SPAD at tighter tolerances
+--------------------------------
+
+The bench SPAD stopped the column at reltol=1e-4 with "timestep too small" (2.05 us, the masked
+pixel's SPAD) with a 5 ns largest step. With the 0.8 ns largest step the column runs through at
+reltol=1e-4. Two smooth models of the avalanche, a state node that follows the trigger or the
+avalanche current above the latching current, were tried in place of the switch. The faster one
+converged in time step but took 28% more Newton iterations at a 5 ns step and 12% more at 0.5 ns,
+and its lone dead time moved by 0.11% between reltol 1e-3 and 1e-4. The switch with a smooth
+rectifier in place of the steep diode moved the lone dead times by 0.5% and spread them by 0.2 ns.
+The switch model stays. Its quench happens at the first time point after the avalanche current
+falls below the latching current, so the quench level is quantized by the time step, which the
+convergence runs in the README show.
+
+pixel_match latches at the operating point
+------------------------------------------
+
+pixel_match tied the live pixels' clear low and its comparator's clock high, so the operating
+point left the pixel's hit latch and the comparator's output latch balanced (hit near 1.4 V), and
+they fell either way at the first edge. In 28 of the 43 runs of the configuration the pixel's hit
+was already high before its trigger, and those pixels read 0.09 to 0.78 percentage points shorter
+against the replica. A clear pulse in the first 5 ns and an initial state of the comparator's
+latch now set them as a column leaves them after a calibration.
+
+comparator_offset reading after the flip
+----------------------------------------
+
+comparator_offset reads inp - tap at strobe 21 and adds 1 mV for every strobe up to the one that
+flipped. When the flip comes before strobe 21, the strobes in between carry the kickback of the
+other decision, and the input then rises by 0.6 to 0.8 mV a strobe rather than 1 mV, so negative
+offsets read up to 1.4 mV too large (seed 1 at vex 1.0 V: -7.48 mV, against -6.10 mV at its
+flipping strobe). Reading inp - tap at the flipping strobe would give a sigma of 4.76 mV at vex
+1.0 V and 4.17 mV at 2.0 V, against 5.03 and 4.39 mV. The reading errs on the large side and is
+left as it is.
+
+Steps that converge at no size
+------------------------------
+
+The CI run of the commit with the wire loads stopped the column at slow_cold, vex 2.0 V, 1.93 us
+into its transient, with "timestep too small" at the switch of pixel 6's bench SPAD, which was
+dark at the time. Mismatch seed 4 at typical had stopped the same way at 0.47 us, at node iref.
+The same deck stops at the same time point on every run, so a stop is deterministic, not load-
+or machine-dependent. Two kinds of stop were read. At typical, every one falls during a replica
+ramp, as the replica's anode falls through about 0.32 V at vex 1.0 V and the replica's own sense
+chain switches (in a run that went through, that switching kicks charge_hv by about 9 mV), and
+ngspice names node iref, the first node of the netlist that fails its convergence test. At
+-40 C the stops fall in the steep one-way diode of a dark bench SPAD. Which runs stop moves with
+changes that leave the figures in place.
+
+What was tried, each on a deck that stopped:
+
+* The bench SPAD's open switch at 10 Tohm rather than 10 Gohm, which takes the current that it
+  feeds into the steep diode of every dark SPAD from up to 0.2 nA to 0.2 pA: the column at
+  slow_cold, vex 2.0 V, and seed 4 then run through. It is kept.
+* 1 pF on the bench's reference current at iref: the shortened column of the model then ran
+  through, but the column at typical, vex 1.0 V, stopped at 0.254 us instead. Not kept.
+* itl4=40, abstol=1e-11 and gmin=1e-11 on the shortened column: each stopped at the same time
+  point. Trapezoidal integration stopped later, at 1.45 us. rshunt=1e12 let the shortened
+  column through (its dead time 0.005% longer) but not the column at typical or at slow_cold.
+  None is kept.
+* The SPAD's one-way diode shorted: the shortened column ran through, but its dead time moved by
+  0.35%. Not kept.
+
+The column testbench also gained two fixtures, after mismatch seed 8 stopped at 10.07 ns with
+"time reversal" from the Icarus co-simulation and then too many iterations. Its reset now starts
+high and falls at 0.2 ns: the co-simulator hands the FSM its inputs at time zero before any
+process waits on them, so a reset held low from the start is no edge, and every FSM output stayed
+unknown (0.6 V from the bridges) until the first clock edge at 10 ns, where all of them moved at
+once. And copies of the core's input bridges on clk, rst_n and the masks, into flat output
+bridges, put a breakpoint on every edge that can move an FSM output: d_cosim steps ngspice back
+to an FSM output that falls inside an accepted step, and a rejection of that shorter step can
+land before the time that Icarus has reached, which Icarus refuses. The copy of the clock stops
+after 80 cycles, past done, because landed clock edges in the lone frames moved the mean dead
+time at 2.0 V by 0.09%. With both fixtures and the 10 Tohm switch the column at typical, vex
+1.0 V, gave the same code and figures within 0.001 ns, at 369.8 against 359.8 CPU-seconds. The
+same two fixtures in the shortened column of the model made it stop at 1.254 us, so that deck
+keeps its reset from time zero: its outputs are unknown only until the edge at 10 ns, 20 ns
+before its reset is released.
+
+`make sweep` then stopped the shortened column at slow_cold, vex 1.5 V, at 1.60 us, in the diode of
+the lone pixel's bench SPAD while it was dark. The diode's eg is cleared and its n is 0.01, so its
+saturation current falls from 1e-9 A at 27 C to about 1.4e-14 A at -40 C, and the node between
+the open switch and the diode was held by about 0.07 nS. 1 Gohm across the diode let that run
+through (code 55, 100.54 ns), left the shortened column at typical, vex 1.0 V, at 99.8450 ns, the
+same to the printed digit, and let the column at slow_cold, vex 2.0 V, through. But in the CI run
+on a fresh clone with it, the column at typical, vex 1.0 V, stopped at 1.076 us (node iref), while
+the replica's anode fell through 0.32 V and the replica's sense chain switched (sense from 2.49 to
+1.71 V in the last two accepted steps). The same deck with Sparse in place of KLU stopped earlier,
+at 0.254 us, so the solver's pivoting is not the cause. The resistor was not kept, and
+`make sweep` keeps its stop at slow_cold, vex 1.5 V.
+
+The model's comparator_mismatch testbench stopped the same way at fast_hot, vex 1.0 V, at its first
+strobe (251 ns), once the comparator's inputs carried their 5 fF of wiring. There rshunt=1e12 let
+it through, and at typical, vex 1.0 V, it moved the offset sigma from 4.2693 to 4.2700 mV; it is
+kept in that testbench alone.
+
+The cause inside the solver was not found. The set of testbenches in CI is one that runs through
+at every corner and excess level; a run that stops fails CI, as it must.
+
+Stack testbench latches at the operating point
+----------------------------------------------
+
+The stack testbench tied the stack's clear low, so, as in pixel_match, the operating point left
+every hit latch balanced, and each fell either way at the first step. In the CI run of commit
+79b3618 the two pixels read +0.885 and +0.574% against the replica at fast_hot, vex 2.0 V, where
+the other corners gave the two pixels within 0.01% of each other. A clear pulse in the first 5 ns
+now sets the latches as a column's clear leaves them, and the two pixels agree within 0.01% at
+every corner (-1.14 to -1.65% at vex 1.0 V, +0.44 to +0.82% at 2.0 V, doc/pixel_layout.rst).

@@ -150,12 +150,69 @@ within the 50 fF allowed on an anode and the bias line's within the 150 fF allow
 Neighbouring anodes couple 0.45 to 0.58 fF, so a neighbour's avalanche at vex 2.0 V moves an
 anode by under 0.5 mV.
 
-The replica's anode needs a route to the comparator that a live anode does not have. The route
-is taken as 100 um of 0.2 um Metal3 from the replica's strap to the comparator's input, its input
-wiring included. At 0.063 fF/um (an isolated 100 um Metal3 line extracted by Magic with the kit's
-rules) it adds 6.3 fF, and the replica's total of 40.6 fF lies 0.55 fF below a live anode's. The
-totals stay within 5 fF of each other for any route from 29 to 188 um, so no live anode needed a
-stub. The stack testbench puts the 6.3 fF on the replica's anode.
+The replica's anode needs a route to the comparator that a live anode does not have. In the
+column's floorplan (below) the comparator sits under the replica's anode strap, so the route is
+4 um of Metal3 (0.26 fF), and the comparator's own input wiring to its input pair and
+kick-cancel gates is taken as 5 fF, the wiring of the tile's dummy node that reaches the same four
+gate fingers. With the stack's strap and neighbours (1.84 fF) the replica's anode carries 41.4 fF
+of wiring against a live anode's 44.5 fF (41.17 fF in the tile and 3.37 fF of strap, bar and
+neighbours), 3.1 fF lighter, within the 5 fF allowed, so no live anode carries a stub.
+
+Column floorplan
+----------------
+
+The column's blocks sit around the stack. The inter-block routes carry no extracted wiring, so
+netlist/column.spice puts an estimated load on each, from the floorplan below and the kit's Magic
+extraction rules (libs.tech/magic/ihp-sg13g2-extract.tech, nominal: Metal3 11.99 aF/um2 and 31.35
+aF/um a fringe, Metal4 8.95 and 29.08, Metal2 18.18 and 34.80). ``python3
+scripts/floorplan_routes.py`` prints the route table. Coordinates are in um, with the stack's
+first tile at x = 0 and its anode edge at y = 0.
+
+================================  ==============  =================  ==========================
+Block                             Size (um)       Lower left (um)    Size from
+================================  ==============  =================  ==========================
+stack of eleven tiles             58.3 x 111.5    0, -2.0            drawn
+DAC array with the master diode   167.6 x 67.8    -175.6, 8.2        drawn, bias end level
+                                                                     with the stack's bias rail
+code level_ups (7) and clear      94.4 x 16       -102.9, 85.0       estimated, 11.8 x 16 a cell
+channel, 24 Metal4 tracks         139 x 30.8      -80.4, 110.5
+slice row: 8 slices and charge    130.2 x 16      -80.4, 141.3       estimated
+comparator                        22 x 17         18.2, -23.0        estimated
+clock level_up                    11.8 x 16       40.2, -22.0        estimated
+ladder, seven rppd units          11.8 x 82       23.3, -106.0       estimated
+tap capacitor (MIM, 36 x 36)      37.2 x 37.2     -15.0, -61.2       estimated
+FSM                               81.6 x 79.4     -175.6, -84.4      routed core of the flow
+================================  ==============  =================  ==========================
+
+The comparator and the ladder sit under the replica's anode strap, and the clock's level shifter
+beside the comparator, so the replica's route and the strobe line are short. The charge level
+shifter sits in the slice row above the replica's tile. The estimated cells follow their devices'
+diffusion grown by 0.6 um a side, a rule that gives the drawn tile within 1%.
+
+================================  ======================  =============================  ==========
+Route                             Node                    Length and layer               Load (fF)
+================================  ======================  =============================  ==========
+master diode to the stack         bias                    8.3 um Metal4, 0.4 um wide     0.81
+replica's strap to comparator     anode_replica           4.0 um Metal3                  0.26
+ladder to comparator and MIM      tap                     10 um Metal2, 0.3 um wide      0.75
+release                           charge_hv               31.8 um Metal3, 9 crossings    2.43
+strobe                            clock_hv                3.0 um Metal2                  0.22
+clear to the stack                clear_hv                8.5 um Metal4, 0.4 um wide     0.82
+code lines                        code_hv0 to code_hv6    22 to 44 um Metal3 and Metal4  1.61 to 5.17
+hold, slice 0 to 7                hold_hv                 114 to 41 um in the channel    17.65 to 6.07
+hold_n, slice 0 to 7              hold_hv_b               110 to 37 um                   17.04 to 5.46
+hit, slice 0 to 7                 hit_hv                  108 to 35 um                   16.67 to 5.09
+comparator to its level_down      above                   3 um Metal2                    0.22
+decision to the FSM               comp                    133 um Metal2                  9.72
+================================  ======================  =============================  ==========
+
+A column run simulates nine lone tiles rather than the stack, so the netlist also adds the wiring
+that the stack's top cell and end tiles give each net (the stack's extraction less nine tiles'):
+1.48 fF on bias, 3.50 fF on clear_hv, 3.37 fF on each live anode, 1.84 fF on the replica's anode
+and 1.43 fF on each hold. Crossings count 0.04 fF each, and the lines' loads are lumped to vss.
+The release line carries 3.6 fF more than the strobe line, which level_up turns into about 6 ps of
+skew. pixel_match and the model's ramps testbench put the same estimates on the bias line and on
+the anodes, and the stack testbench the replica's route and the comparator's input wiring.
 
 Rails
 -----
@@ -205,32 +262,70 @@ Kick into the bias line            6.0 fC            10.1 fC
 
 The stack testbench (``benches/pixel_stack.spice``, rows ``stack_match_1v0`` and
 ``stack_match_2v0`` of ``signoff run signoff/pixel_stack.toml``) feeds bias from a copy of the
-pixel sink at the typical calibrated current (19.1 uA at vex 1.0 V, 37.4 uA at 2.0 V), charges
-the replica for one cycle and then fires pixel 0 and pixel 3 in turn, with the six other live
-pixels unmasked and idle, as after a calibration. Dead times, and each pixel against the replica
-(extracted stack, no mismatch):
+pixel sink at the current of the typical calibrated codes that benches/codes.spice lists (codes 28
+and 82, 18.78 uA at vex 1.0 V and 36.72 uA at 2.0 V on the DAC's typical line), charges the
+replica for one cycle and then fires pixel 0 and pixel 3 in turn, with the six other live pixels
+unmasked and idle, as after a calibration. A clear pulse in the first 5 ns sets every hit latch,
+which the operating point leaves balanced. Dead times, and each pixel against the replica
+(extracted stack, no mismatch, CI run of commit 3eb5308):
 
-=========  =====  ========  =====================  =====================
-Corner     vex    Replica   Pixel 0                Pixel 3
-=========  =====  ========  =====================  =====================
-typical    1.0 V  99.05 ns  97.93 ns, -1.134%      97.93 ns, -1.131%
-slow_cold  1.0 V  98.75 ns  97.68 ns, -1.090%      97.68 ns, -1.088%
-fast_hot   1.0 V  99.29 ns  98.20 ns, -1.098%      98.20 ns, -1.094%
-typical    2.0 V  98.69 ns  99.18 ns, +0.497%      99.18 ns, +0.499%
-slow_cold  2.0 V  98.62 ns  99.09 ns, +0.472%      99.09 ns, +0.474%
-fast_hot   2.0 V  98.78 ns  99.71 ns, +0.945%      99.71 ns, +0.951%
-=========  =====  ========  =====================  =====================
+=========  =====  =========  =====================  =====================
+Corner     vex    Replica    Pixel 0                Pixel 3
+=========  =====  =========  =====================  =====================
+typical    1.0 V  100.69 ns  99.54 ns, -1.143%      99.54 ns, -1.142%
+slow_cold  1.0 V  100.39 ns  99.08 ns, -1.306%      99.08 ns, -1.303%
+fast_hot   1.0 V  100.92 ns  99.25 ns, -1.654%      99.25 ns, -1.653%
+typical    2.0 V  100.45 ns  101.27 ns, +0.814%     101.28 ns, +0.821%
+slow_cold  2.0 V  100.39 ns  100.83 ns, +0.440%     100.83 ns, +0.440%
+fast_hot   2.0 V  100.54 ns  101.35 ns, +0.803%     101.35 ns, +0.806%
+=========  =====  =========  =====================  =====================
+
+Without the clear pulse (CI run of commit 79b3618) the two pixels read +0.885 and +0.574% at
+fast_hot, vex 2.0 V, and -1.69% at fast_hot, vex 1.0 V; the pulse brings them within 0.01% of
+each other at every corner.
 
 The rows hold -1.9 to -0.6% at vex 1.0 V, where the pixel starts from the quenched level below
 vex, and -0.25 to 1.2% at 2.0 V, the column's dead_time_match bound. Before each pixel fires the
-bias line is within 0.24 mV of its level before the replica's charge. With the six other live
+bias line is within 0.27 mV of its level before the replica's charge. With the six other live
 pixels masked, their sinks off, the pixels ran 0.07 to 0.49% longer against the replica at vex
 2.0 V (+0.98% at typical) in an earlier run of the same testbench, so the stack testbench and
 pixel_match keep the idle pixels on the bias line.
 
-The simulated anode carries about 50 fF more p+ junction than the drawn tile, because the
-extracted netlist counts the compensation device's diffusion twice (see the design failure
-notes). The pixel and the replica are the same tile, so their matching is not moved.
+Junction area in the extracted netlists
+---------------------------------------
+
+The extracted netlists give each device terminal a diffusion area and perimeter, and the kit's
+MOS subcircuits turn them into junction capacitance. Every net that more than one device terminal
+shares was counted: the areas and perimeters that the netlist of ``signoff extract
+signoff/column.toml pixel`` (and ``dac``) assigns to the net, against the source and drain
+diffusion drawn on it (active less gate poly, taps left out, read from Magic's flattened layout).
+Where a terminal's area is 0 the kit computes it from the width (0.34 um a side), which the count
+follows. The excess is converted at zero bias with the typical model's bottom and STI-edge
+capacitance (sg13g2_moshv_parm.lib: 0.810 fF/um2 and 42.6 aF/um for the PMOS, 0.859 fF/um2 and
+24.6 aF/um for the NMOS).
+
+=============================  =========  ================  ================  ===========
+Net, junction                  Terminals  Drawn um2 / um    Extracted         Excess
+=============================  =========  ================  ================  ===========
+anode, p+ in the vex well      7          46.66 / 265.6     93.34 / 653.6     54.3 fF
+anode, n+                      6          14.10 / 85.5      14.10 / 85.5      0
+vss, p+ in the vdd well        4          2.12 / 14.1       33.58 / 191.0     33.0 fF to vdd
+every other net of the tile                                 as drawn          0
+DAC: bias, sum, dump,                                       as drawn          0
+cascode, iref, stack, copy,
+steering and mid nodes
+=============================  =========  ================  ================  ===========
+
+Two terminals carry the whole excess. Magic writes the anode's Metal1 area and perimeter (47.68
+um2 and 388.1 um) as the source of one finger of the compensation device M39, in place of its p+
+diffusion, and gives M39's other finger an area of 0, which the kit then computes from its width
+(8.5 um2 a side against 4.75 drawn). The same happens on the vss node of the dummy devices in the
+vdd well, where the excess only decouples vss from vdd. Supply nets shorted to their own wells
+carry no junction voltage and are left out. An AC run of the tile with those two fingers given
+their drawn areas shows the anode 54.3 fF lighter at zero junction bias (anode at vex), 45.9 fF at
+0.5 V and 42.9 fF at 0.2 V. Every pixel and the replica carry the same excess, so matching and the
+calibrated dead time are not moved, but the calibrated current is about 2% above what the drawn
+junctions need. The extraction is the sign-off tool's, and the figures stand as extracted.
 
 Run cost
 --------

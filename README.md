@@ -43,10 +43,9 @@ The DAC (15-unit reference diode, 28-unit base leg, binary legs of 1 to 64 units
 with its own cascode) sets 9.4 to 51.8 uA. It is drawn as a common-centroid array with a ring of
 dummies (layout/dac.tcl, doc/dac_layout.rst), and every column run simulates its extracted
 netlist. The pixel is drawn as a tile whose rails abut into a stack of eleven tiles, the replica
-in the middle and a dummy tile at each end (layout/pixel.tcl, doc/pixel_layout.rst), and the
-column's testbenches simulate the extracted tile from then on. The other blocks are simulated
-from their schematics. The results below come from runs made before the pixel was drawn, with
-the pixel's schematic. doc/pixel_layout.rst gives the drawn tile's own figures.
+in the middle and a dummy tile at each end (layout/pixel.tcl, doc/pixel_layout.rst), and every
+pixel and the replica in every testbench of the column are the extracted tile. The comparator,
+ladder and level shifters are simulated from their schematics with estimated wire loads.
 
 A Python model of the calibration (thorn_quench/model.py) predicts the calibrated code and dead
 time from block simulations at the same corner and excess level, and gives the calibration yield
@@ -57,47 +56,49 @@ column on transistors. doc/datasheet.rst is the reference manual for a user of t
 
 Each figure below names the testbench and corner that made it and says what it was simulated
 from. Unless a paragraph names another run, figures come from the CI run of `.ci/run` on a fresh
-clone of the commit that draws the pixel tile and cuts the DAC's steering switches to one finger
-each: every pixel and the replica are the extracted tile, the DAC is the extracted array, the
-comparator, ladder and level shifters are schematics with estimated wire loads, and the FSM runs
-through d_cosim. Column figures come without mismatch (one run a corner and excess level),
-matching figures from 40 fixed-seed mismatch samples at typical. DAC figures come from
-signoff/dac.toml on the extracted array, the stack's from signoff/pixel_stack.toml on the
-extracted stack, and logic figures from the logic scripts.
+clone of commit 3eb5308, which carries the column's wire loads from its floorplan and the listed
+calibrated codes: every pixel and the replica are the extracted tile, the DAC is the extracted
+array, the comparator, ladder and level shifters are schematics with estimated wire loads, and
+the FSM runs through d_cosim. The CI run of the commit before it, 79b3618, gave the same column
+and DAC figures to the last printed digit; only its stack testbench lacked the clear pulse. Column
+figures come without mismatch (one run a corner and excess level), matching figures from 40
+fixed-seed mismatch samples at typical. DAC figures come from signoff/dac.toml on the extracted
+array, the stack's from signoff/pixel_stack.toml on the extracted stack, and logic figures from
+the logic scripts.
 
 | Row | Limit | vex | typical | slow_cold | fast_hot | Testbench | From |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Mean pixel dead time after calibration | 95 to 105 ns | 1.0 V | 99.47 ns | 99.40 ns | 99.43 ns | column | extracted DAC and tiles |
-| | | 2.0 V | 101.60 ns | 101.56 ns | 100.83 ns | column | extracted DAC and tiles |
+| Mean pixel dead time after calibration | 95 to 105 ns | 1.0 V | 99.70 ns | 99.55 ns | 99.73 ns | column | extracted DAC and tiles |
+| | | 2.0 V | 100.94 ns | 100.90 ns | 101.03 ns | column | extracted DAC and tiles |
 | Calibrated code | | 1.0 V | 28 | 28 | 28 | column | extracted DAC and tiles |
-| | | 2.0 V | 81 | 81 | 82 | column | extracted DAC and tiles |
+| | | 2.0 V | 82 | 82 | 82 | column | extracted DAC and tiles |
 | Calibration time after reset release | 3000 ns (stretch 2000) | both | 1459.1 ns | 1459.2 ns | 1459.1 ns | column | extracted DAC and tiles |
 | Latched hits from 20 avalanches | exactly 20 | 1.0 V | 20 | 20 | 20 | column | extracted DAC and tiles |
 | Hits from the masked pixel | 0 | 1.0 V | 0 | 0 | 0 | column | extracted DAC and tiles |
 | Static power, all eight pixels masked | 400 uW (typical) | 1.0 V | 186 uW | | | column | extracted DAC and tiles |
-| | | 2.0 V | 246 uW | | | column | extracted DAC and tiles |
-| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.55% | | | pixel_match | extracted DAC and tiles |
+| | | 2.0 V | 247 uW | | | column | extracted DAC and tiles |
+| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.53% | | | pixel_match | extracted DAC and tiles |
 | Comparator offset sigma at the tap | 10 mV | 1.0 V | 5.03 mV | | | comparator_offset | schematic |
-| | | 2.0 V | 4.39 mV | | | comparator_offset | schematic |
+| | | 2.0 V | 4.35 mV | | | comparator_offset | schematic |
 | Recharge current at code 0 | 10 uA at most | | 9.48 uA | 9.43 uA | 9.52 uA | dac | extracted DAC |
 | Recharge current at code 127 | 50 uA at least | | 51.67 uA | 51.51 uA | 51.82 uA | dac | extracted DAC |
-| Model against transistors, calibrated dead time | 3% | 1.0 V | 0.04% | 0.22% | 0.65% | model | model, extracted DAC and tile |
-| | | 2.0 V | 0.07% | 0.02% | 0.04% | model | model, extracted DAC and tile |
+| Model against transistors, calibrated dead time | 3% | 1.0 V | 0.09% | 0.15% | 0.48% | model | model, extracted DAC and tile |
+| | | 2.0 V | 0.29% | 0.71% | 0.04% | model | model, extracted DAC and tile |
 | FSM testbench failures | 0 | | 0 | | | logic_bench | RTL |
 | Outputs unknown after reset | 0 | | 0 | | | logic_reset | RTL |
 | Setup slack, slow library, 5% derate | 0 ns or more | | 8.666 ns | | | logic_flow | routed FSM |
 | Hold slack, fast library, 5% derate | 0 ns or more | | 0.123 ns | | | logic_flow | routed FSM |
 | Routing and antenna violations | 0 | | 0 | | | logic_flow | routed FSM |
 
-Before mismatch the mean dead time lies within 99.40 to 101.60 ns at the three corners and both
+Before mismatch the mean dead time lies within 99.55 to 101.03 ns at the three corners and both
 excess levels. The static power row covers the analog column from its supplies in the column
 testbench (vdd, vdd_logic and vex, ladder and reference included). The calibration FSM is a
 digital model in ngspice, so its power comes from the flow instead: 79 uW at the typical
 library, 1.2 V, with the 50 MHz clock running and every input still (logic_flow, routed FSM,
-OpenSTA's report_power). The two add up to 265 uW at vex 1.0 V and 325 uW at 2.0 V.
+OpenSTA's report_power). The two add up to 265 uW at vex 1.0 V and 326 uW at 2.0 V.
 
 The column testbench calibrates with its live pixels unmasked, as a user leaves them, and vex
-then draws 17.9 to 18.9 uA during the search at vex 1.0 V and 36.2 to 38.0 uA at 2.0 V over
+then draws 17.95 to 18.96 uA during the search at vex 1.0 V and 36.26 to 38.11 uA at 2.0 V over
 the corners: the ladder, and the replica's anode charged to vex once a bit. Seven live sinks
 conducting at the calibrated current would add about 130 uA at vex 1.0 V.
 
@@ -105,43 +106,54 @@ The project's own rows:
 
 | Row | Limit | vex | typical | slow_cold | fast_hot | Testbench | From |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Burst frame, all seven live pixels within 1 ns, mean dead time | 95 to 105 ns | 1.0 V | 98.70 ns | 98.79 ns | 98.62 ns | column | extracted DAC and tiles |
-| Staggered frame, six pixels 15 ns apart, mean dead time | 95 to 105 ns | 1.0 V | 99.31 ns | 99.23 ns | 99.27 ns | column | extracted DAC and tiles |
-| Release-to-strobe skew, less five cycles | ±0.5 ns | 1.0 V | 0.40 ns | 0.41 ns | 0.15 ns | column | extracted DAC and tiles |
-| | | 2.0 V | 0.45 ns | 0.46 ns | 0.43 ns | column | extracted DAC and tiles |
+| Burst frame, all seven live pixels within 1 ns, mean dead time | 95 to 105 ns | 1.0 V | 98.89 ns | 98.92 ns | 98.81 ns | column | extracted DAC and tiles |
+| Staggered frame, six pixels 15 ns apart, mean dead time | 95 to 105 ns | 1.0 V | 99.54 ns | 99.40 ns | 99.40 ns | column | extracted DAC and tiles |
+| Release-to-strobe skew, less five cycles | ±0.5 ns | 1.0 V | -0.037 ns | -0.033 ns | -0.042 ns | column | extracted DAC and tiles |
+| | | 2.0 V | 0.022 ns | 0.029 ns | 0.010 ns | column | extracted DAC and tiles |
+| Typical code less the listed code (benches/codes.spice) | 0 | both | 0 | | | column | extracted DAC and tiles |
 | Hits from seven pixels unmasked mid-frame | 0 | both | 0 | 0 | 0 | column | extracted DAC and tiles |
-| Pixel against replica at the calibrated code, no mismatch | -0.25 to 1.2% | 2.0 V | 0.60% | 0.68% | 0.67% | pixel_match | extracted DAC and tiles |
+| Pixel against replica at the calibrated code, no mismatch | -0.25 to 1.2% | 2.0 V | 0.69% | 0.49% | 0.51% | pixel_match | extracted DAC and tiles |
 | Sense inverter trip | 0.3 to 0.8 V | 1.0 V | 0.587 V | 0.700 V | 0.472 V | pixel | extracted tile |
 | Replica hold error against vex, sink current flowing | ±0.2% | both | -0.12 to -0.18% over the corners | | | pixel | extracted tile |
 | DAC worst DNL, no mismatch | 0.5 LSB | | 0.008 LSB | | | dac_linearity | extracted DAC |
 | DAC smallest major-carry step, 40 samples | 0 LSB or more | | 0.32 LSB | | | dac_monotonic | extracted DAC |
 | DAC error 120 ns after the 64 to 96 step | ±0.5 LSB | | -0.10 LSB | -0.10 LSB | -0.10 LSB | dac | extracted DAC |
-| Model columns with the mean dead time in 95 to 105 ns | 99.7% at least (typical) | 1.0 V | 100.00% | 99.98% | 100.00% | model_yield, model | model |
-| | | 2.0 V | 100.00% | 99.99% | 100.00% | model_yield, model | model |
-| Stack: end pixel and pixel beside the replica against the replica | -1.9 to -0.6% | 1.0 V | -1.13% | -1.09% | -1.10% | pixel_stack | extracted stack |
-| | -0.25 to 1.2% | 2.0 V | +0.50% | +0.47% | +0.95% | pixel_stack | extracted stack |
+| Model columns with the mean dead time in 95 to 105 ns | 99.7% at least (typical) | 1.0 V | 99.99% | 100.00% | 99.99% | model_yield, model | model |
+| | | 2.0 V | 100.00% | 100.00% | 100.00% | model_yield, model | model |
+| Stack: end pixel and pixel beside the replica against the replica | -1.9 to -0.6% | 1.0 V | -1.14% | -1.31% | -1.65% | pixel_stack | extracted stack |
+| | -0.25 to 1.2% | 2.0 V | +0.81 to +0.82% | +0.44% | +0.80 to +0.81% | pixel_stack | extracted stack |
 
-The release-to-strobe skew grew from at most 0.39 ns on the schematic pixel to 0.46 ns on the
-extracted tile (slow_cold, vex 2.0 V), within the row's 0.5 ns. The replica anode 1 ns before
-release, printed by the column testbench, is 0.23% below vex at 1.0 V and 0.17% below at 2.0 V
-(typical). At vex 1.0 V the pixel's dead time lies 1.1% below the replica's at the same code
-(pixel_match at typical, no mismatch, run by hand on the same netlists: -1.105%), because the
-pixel starts from the quenched level 24 mV below vex. The DAC without mismatch has an INL of 0.18
-LSB (dac_linearity, typical, extracted).
+The release-to-strobe skew was 0.40 to 0.46 ns over the corners in the run before the column
+carried its 0.8 ns largest step, and bit 5's strobe came late because the step passed over its
+clock edge (doc/failures.rst); with that step every bit reads within 0.05 ns. The replica anode
+1 ns before release, printed by the column testbench, is 0.23% below vex at 1.0 V and 0.17% below
+at 2.0 V (typical). At vex 1.0 V the pixel's dead time lies 1.1 to 1.7% below the replica's at
+the same bias (the stack rows), because the pixel starts from the quenched level 24 mV below vex.
+The DAC without mismatch has an INL of 0.18 LSB (dac_linearity, typical, extracted).
 
-The dac testbench leaves -0.19 LSB 60 ns after the 64 to 96 step and -0.10 LSB at 120 ns at
-every corner (extracted), and the 0 to 64 step settles with a time constant of 6.8 to 8.0 ns.
-One-finger steering switches cut the wiring of the summing and dump nodes to 22 and 14 fF from
-50 and 36 fF, and the drawn DAC now leaves -0.19 LSB at 60 ns where its first drawing left
--0.43 LSB (doc/dac_layout.rst). The replica ramps between 80 and 180 ns after
-each trial code's edge.
+Before its clear pulse the stack testbench left the two pixels' hit latches balanced at the
+operating point, and at fast_hot, vex 2.0 V, the two pixels read +0.89 and +0.57% in the CI run
+of commit 79b3618; they now read within 0.01% of each other at every corner
+(doc/failures.rst). The rows held in both runs.
+
+The dac testbench leaves -0.10 LSB 120 ns after the 64 to 96 step at every corner (extracted),
+and the 0 to 64 step settles with a time constant of 6.8 to 8.0 ns. One-finger steering switches
+cut the wiring of the summing and dump nodes to 22 and 14 fF from 50 and 36 fF, and the drawn
+DAC now leaves -0.19 LSB at 60 ns where its first drawing left -0.43 LSB (doc/dac_layout.rst).
+The replica ramps between 80 and 180 ns after each trial code's edge.
 
 The pixel tile is 5.3 um wide and 109.46 um high, 48 extracted devices. Each live anode carries
-41.2 fF of wiring, the replica's 34.3 fF plus an assumed 6.3 fF route to the comparator, and the
-bias line 9.2 fF over the stack (doc/pixel_layout.rst). The extraction counts about 50 fF of the
-anode's junction twice (doc/failures.rst), which the calibrated codes include. They are 28 and
-81, against 29 and 84 on the schematic pixel with its 100 fF estimated anode load, and pixel
-and replica carry the same extra load.
+41.2 fF of the tile's wiring and the replica's 34.3 fF (doc/pixel_layout.rst). The column's top
+level (netlist/column.spice) adds estimated wire loads between the blocks from a floorplan of the
+column beside the stack (doc/pixel_layout.rst, "Column floorplan"): 2.29 fF on the bias line,
+3.37 fF of the stack's anode strap on every live anode and 2.10 fF on the replica's, with the
+comparator's 5 fF input wiring, the release, strobe, clear and code lines, and 5 to 18 fF on
+each slice's hold and hit routes. The extraction counts about 50 fF of the anode's junction twice
+(doc/pixel_layout.rst), which the calibrated codes include. They are 28 and 82, against 29 and 84
+on the schematic pixel with its 100 fF estimated anode load, and pixel and replica carry the same
+extra load. pixel_match and the stack testbench run at these codes, which benches/codes.spice
+lists in one place: the row listed_code holds the typical calibrated code of the column to it at
+both excess levels, so a change that moves the typical code fails CI until the file follows it.
 
 ### Model
 
@@ -150,107 +162,127 @@ The model testbench (bench `model`, thorn_quench/model_bench.py) runs seven bloc
 the model from their figures and then simulates the shortened column: the column's core with one
 pixel slice, the calibration with the FSM through d_cosim and the pixel unmasked, then one lone
 pixel. The block testbenches give the sink current at every code with the anode at vex/2 and the
-sink's knee at three codes (dac), the pixel and replica ramps at codes 16, 48 and 96 (ramps), the
-tap, static offset, aperture lag, decision delay and release-to-strobe skew under the column's
-strobe pattern of one strobe a bit every 200 ns (comparator), the comparator's input-referred
-noise (comparator_noise, an estimate from .noise, because ngspice has no periodic noise analysis
-and its devices are silent in transient), and three fixed-seed mismatch runs with the kit's
-mismatch models (three DACs, 32 pixels and 16 comparators with their ladders). Figures from the
-CI run:
+sink's knee at three codes (dac), the pixel and replica ramps at codes 16, 48 and 96 with the
+floorplan's loads (ramps), the tap, static offset, aperture lag, decision delay and
+release-to-strobe skew under the column's strobe pattern of one strobe a bit every 200 ns
+(comparator), the comparator's input-referred noise (comparator_noise, an estimate from .noise,
+because ngspice has no periodic noise analysis and its devices are silent in transient), and
+three fixed-seed mismatch runs with the kit's mismatch models (three DACs, 32 pixels and 16
+comparators with their ladders). Figures from the CI run:
 
 | Corner | vex | Model code, dead time | Shortened column code, dead time | Error | Yield of the mean | Single pixels in 95 to 105 ns | Sigma of the mean |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typical | 1.0 V | 28, 99.81 ns | 28, 99.77 ns | 0.04% | 100.00% | 99.95% | 1.17% |
-| typical | 2.0 V | 81, 101.91 ns | 81, 101.83 ns | 0.07% | 100.00% | 99.90% | 0.80% |
-| slow_cold | 1.0 V | 28, 99.69 ns | 28, 99.47 ns | 0.22% | 99.98% | 99.87% | 1.19% |
-| slow_cold | 2.0 V | 81, 101.85 ns | 81, 101.87 ns | 0.02% | 99.99% | 99.72% | 0.86% |
-| fast_hot | 1.0 V | 28, 100.14 ns | 28, 99.50 ns | 0.65% | 100.00% | 99.97% | 1.18% |
-| fast_hot | 2.0 V | 82, 100.84 ns | 82, 100.80 ns | 0.04% | 100.00% | 99.99% | 0.76% |
+| typical | 1.0 V | 28, 99.93 ns | 28, 99.85 ns | 0.09% | 99.99% | 99.95% | 1.17% |
+| typical | 2.0 V | 82, 101.18 ns | 82, 100.89 ns | 0.29% | 100.00% | 99.95% | 0.80% |
+| slow_cold | 1.0 V | 28, 99.87 ns | 28, 99.73 ns | 0.15% | 100.00% | 99.91% | 1.19% |
+| slow_cold | 2.0 V | 81, 102.02 ns | 82, 101.30 ns | 0.71% | 100.00% | 99.84% | 0.86% |
+| fast_hot | 1.0 V | 28, 100.28 ns | 28, 99.79 ns | 0.48% | 99.99% | 99.97% | 1.19% |
+| fast_hot | 2.0 V | 82, 100.98 ns | 82, 100.94 ns | 0.04% | 100.00% | 99.99% | 0.76% |
 
 The yield is the share of 10,000 model columns, each with its own DAC legs, sinks, comparator
 offset and noise, whose mean dead time over the seven live pixels lies within 95 to 105 ns. The
 row model_yield holds it at typical (at least 99.7%) in its own bench, model_yield, which runs
 the block testbenches and the Monte Carlo without the shortened column. The mismatch runs gave
 a unit sigma of 1.9 to 2.3% for the DAC, a sink sigma of 0.77 to 0.92% (the larger of the two
-codes) and a comparator offset sigma of 3.3 to 5.0 mV over the corners; the comparator's noise
+codes) and a comparator offset sigma of 3.4 to 5.0 mV over the corners; the comparator's noise
 estimate is 0.40 to 0.50 mV rms. With 16 comparators the offset sigma carries its sampling
-scatter (4.27 and 3.87 mV at typical, against 5.03 and 4.39 mV from the 40 samples of
+scatter (4.27 and 3.87 mV at typical, against 5.03 and 4.35 mV from the 40 samples of
 comparator_offset).
 
-In this run the model's code equals the shortened column's at all six points. In the run before
-the pixel was drawn the column kept one code more than the model in two of six points, and in
-all three points of `make sweep` at vex 1.5 V; the sweep on the drawn tile is in the datasheet.
+In this run the model's code equals the shortened column's at five of six points; at slow_cold,
+vex 2.0 V, the transistors keep one code more (82 against 81). `make sweep` at vex 1.5 V on the
+same testbenches gave equal codes at typical (55, 100.44 against 100.42 ns) and fast_hot (55,
+100.97 against 100.46 ns); its run at slow_cold stopped in the lone pixel's bench SPAD at 1.60 us
+(doc/failures.rst, "Steps that converge at no size") and gave no figure.
 
 The planted fault tests/faults/sink_quarter_area.patch draws the pixel sink at its W/L with a
 quarter of its gate area, in the schematic and the tile alike. The calibration takes up the
-shift of its current, but its mismatch grows about threefold (sink sigma 2.50% against 0.84%).
-In the CI run the fault's model_yield fell to 92.12% at vex 1.0 V and 90.72% at 2.0 V
-(typical), against the row's 99.7%, while the model's calibrated dead time stayed at 99.84 and
-102.29 ns (codes 26 and 72). tests/faults/sense_pmos_short.patch draws the sense inverter's weak
-PMOS at 0.45 um rather than 20 um, again in both, and the sense trip rose to 0.84 V at
-slow_cold against the row's 0.8 V.
+shift of its current, but its mismatch grows about threefold. In the CI run the fault's
+model_yield fell to 92.54% at vex 1.0 V and 91.82% at 2.0 V (typical), against the row's 99.7%,
+while the model's calibrated dead time stayed at 100.03 and 101.49 ns (codes 26 and 73).
+tests/faults/sense_pmos_short.patch draws the sense inverter's weak PMOS at 0.45 um rather than
+20 um, again in both, and the sense trip rose to 0.84 V at slow_cold against the row's 0.8 V.
 
 ### Column under mismatch, eight seeds
 
-`make seeds` ran the column testbench (extracted DAC array, FSM through d_cosim) with mismatch
-seeds 1 to 8 at typical, eight runs at once with one ngspice thread each (benches/seeds.toml,
-outside CI). These runs come from the design before the pixel was drawn: the pixel schematic with
-its estimated wire loads, the DAC's first drawing with steering switches of 2^k fingers, and
-sinks that followed the mask alone. They have not been run again on the drawn tile. Every sample
-held 95 to 105 ns:
+`make seeds` ran the column testbench with mismatch seeds 1 to 8 at typical, four runs at once
+with one ngspice thread each (benches/seeds.toml, outside CI), on the testbenches of commit
+69c6ee9, which the final commit runs unchanged: the extracted DAC array and tiles, the
+floorplan's wire loads and the FSM through d_cosim. All sixteen runs completed, and every sample
+held 95 to 105 ns. Lone, burst and staggered are the mean dead times of those frames:
 
-| Seed | vex 1.0 V code | vex 1.0 V mean dead time | vex 2.0 V code | vex 2.0 V mean dead time |
-| --- | --- | --- | --- | --- |
-| 1 | 31 | 100.47 ns | 87 | 102.46 ns |
-| 2 | 30 | 99.21 ns | 87 | 100.65 ns |
-| 3 | 28 | 100.83 ns | 83 | 101.95 ns |
-| 4 | 30 | 96.78 ns | 85 | 99.92 ns |
-| 5 | 29 | 98.07 ns | 84 | 100.10 ns |
-| 6 | 30 | 98.45 ns | 86 | 100.42 ns |
-| 7 | 29 | 98.93 ns | 83 | 101.56 ns |
-| 8 | 30 | 99.23 ns | 86 | 101.29 ns |
-| mean, sigma | 29.6 | 99.00 ns, 1.30% | 85.1 | 101.04 ns, 0.90% |
+| Seed | vex 1.0 V code | lone | burst | staggered | vex 2.0 V code | lone |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | 30 | 99.49 ns | 98.62 ns | 99.35 ns | 84 | 101.44 ns |
+| 2 | 28 | 100.10 ns | 99.27 ns | 100.15 ns | 82 | 101.38 ns |
+| 3 | 28 | 98.89 ns | 98.05 ns | 98.67 ns | 81 | 101.39 ns |
+| 4 | 30 | 100.13 ns | 99.32 ns | 99.96 ns | 85 | 101.69 ns |
+| 5 | 29 | 100.45 ns | 99.62 ns | 100.38 ns | 84 | 101.11 ns |
+| 6 | 28 | 100.48 ns | 99.63 ns | 99.99 ns | 82 | 101.37 ns |
+| 7 | 28 | 99.35 ns | 98.51 ns | 99.24 ns | 82 | 100.66 ns |
+| 8 | 29 | 99.96 ns | 99.15 ns | 99.85 ns | 83 | 101.71 ns |
+| mean, sigma of the lone mean | 28.75 | 99.86 ns, 0.56% | | | 82.9 | 101.34 ns, 0.33% |
 
-Seed 6 at vex 1.0 V and seed 1 at 2.0 V first stopped in the bench SPAD (doc/failures.rst) and
-were run again with its 1 fF capacitor; the other fourteen come from the run before it, which the
-capacitor moves by about 0.005%. The spread of the eight means sits beside the model's sigma of
-the mean in the datasheet. Their codes lie 0.8 (vex 1.0 V) and 0.9 (2.0 V) above the model's
-Monte Carlo mean code, 2.5 and 1.6 standard errors of an eight-sample mean, and their mean dead
-time 1.5% and 0.6% below the model's. Eight samples do not settle whether that is a term the
-model lacks.
+The spread of the eight means sits beside the model's sigma of the mean in the datasheet (1.17%
+at vex 1.0 V and 0.80% at 2.0 V, typical). In the first run of these seeds on this design, seed 8
+stopped at 10 ns with "time reversal" in the FSM's co-simulation and seed 4 at 0.47 us with a
+time step too small at node iref; the testbench's reset edge, its landing bridges and the bench
+SPAD's 10 Tohm switch came from those stops (doc/failures.rst).
+
+The column on the pixel's schematic, run with a copy of signoff/include/column_cells.toml that
+leaves out the pixel's layout (typical, no mismatch, the same testbench), completed at both
+excess levels: codes 27 and 81, lone mean 99.56 and 100.55 ns, burst 98.79 ns and staggered
+99.40 ns at vex 1.0 V, skew -0.057 and 0.029 ns.
 
 ### Crossings
 
 `make crossings` ran the column, the dac and the comparator once at the crossings that the
-supply and temperature ranges allow, with the extracted DAC array (benches/crossings.toml,
-outside CI, 37.5 CPU-minutes). Like the seeds, these runs come from the design before the pixel
-was drawn and have not been run again on the drawn tile. Every row held:
+supply and temperature ranges allow, on the drawn column (benches/crossings.toml, outside CI,
+the same testbenches as the seeds). Every row held:
 
 | Figure | vex | ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V | ff, 85 C, vdd 2.97 V, vdd_logic 1.08 V |
 | --- | --- | --- | --- |
-| Mean pixel dead time (code) | 1.0 V | 99.86 ns (29) | 98.95 ns (29) |
-| | 2.0 V | 100.64 ns (85) | 100.79 ns (85) |
-| Burst frame mean dead time | 1.0 V | 98.89 ns | 98.25 ns |
+| Mean pixel dead time (code) | 1.0 V | 100.15 ns (28) | 99.49 ns (28) |
+| | 2.0 V | 100.89 ns (82) | 101.08 ns (82) |
+| Burst and staggered frame mean dead time | 1.0 V | 99.50 and 99.97 ns | 98.61 and 99.29 ns |
 | Calibration time | both | 1459.2 ns | 1459.1 ns |
 | Latched hits, masked hits, unmask hits | 1.0 V | 20, 0, 0 | 20, 0, 0 |
-| Release-to-strobe skew | 1.0 / 2.0 V | 0.38 / 0.22 ns | 0.18 / 0.32 ns |
+| Release-to-strobe skew | 1.0 / 2.0 V | -0.043 / 0.022 ns | -0.032 / 0.032 ns |
 | Replica anode against vex before release | 1.0 / 2.0 V | -0.19 / -0.14% | -0.27 / -0.19% |
-| Recharge current at code 0 and 127 | | 9.45 and 51.61 uA | 9.51 and 51.72 uA |
-
-The mask switch's injection at the second crossing, 0.34% of vex at vex 2.0 V in an earlier
-run of the pixel testbench there (schematic), leaves the replica 0.19% below vex before release in the column, and the dead time
-there is 100.79 ns.
+| Static power, all eight pixels masked | 1.0 / 2.0 V | 215 / 272 uW | 163 / 225 uW |
+| Recharge current at code 0 and 127 | | 9.446 and 51.610 uA | 9.506 and 51.725 uA |
 
 The ladder and comparator ran with rppd at the opposite corner to the transistors, without
 mismatch (comparator_offset testbench):
 
 | Corner | Offset at vex 1.0 / 2.0 V | Decision delay at 1.0 / 2.0 V |
 | --- | --- | --- |
-| ss, -40 C, vdd 2.97 V, rppd bcs | 0.01 / -0.85 mV | 5.48 / 5.47 ns |
-| ff, 85 C, vdd 3.63 V, rppd wcs | 0.03 / 1.10 mV | 5.52 / 5.49 ns |
+| ss, -40 C, vdd 2.97 V, rppd bcs | 0.01 / -0.84 mV | 5.48 / 5.47 ns |
+| ff, 85 C, vdd 3.63 V, rppd wcs | 1.01 / 1.07 mV | 5.52 / 5.49 ns |
 
 The level_up testbench ran earlier at ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V with 40 samples
 (weakest pull-down against keeper 5.49), and level_up has not changed since.
+
+### Convergence in time step and tolerance
+
+The column testbench at typical, vex 1.0 V, ran once outside CI with reltol=1e-4 and once with
+a largest step of 0.08 ns, a tenth of CI's each, on the same testbenches as the seeds, with the
+settings that `make convergence` now holds (benches/convergence_reltol.toml and
+convergence_step.toml). Beside the same run with CI's settings:
+
+| Figure | CI (reltol 1e-3, 0.8 ns) | reltol 1e-4 | largest step 0.08 ns |
+| --- | --- | --- | --- |
+| Code | 28 | 28 | 28 |
+| Lone mean dead time | 99.704 ns | 99.671 ns (-0.033%) | 99.711 ns (+0.007%) |
+| Lone worst dead time | 99.653 ns | 99.638 ns (-0.015%) | 99.651 ns (-0.002%) |
+| Burst frame mean | 98.887 ns | 98.854 ns (-0.033%) | 98.887 ns (0.000%) |
+| Staggered frame mean | 99.539 ns | 99.492 ns (-0.047%) | 99.501 ns (-0.038%) |
+| Release-to-strobe skew | -0.0372 ns | -0.0372 ns | -0.0371 ns |
+
+Every dead time lies within 0.05% of CI's and the skew within 0.001 ns. The bench SPAD quenches
+at the first time point after its current falls below the latching current, so its quench level
+follows the time step; the staggered frame, whose pixels fire at different phases of the step,
+moves most.
 
 ## Ports
 
@@ -279,10 +311,10 @@ The level_up testbench ran earlier at ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V wi
 | layout/ | Magic scripts that draw the dac, and the pixel tile with its stack |
 | netlist/column.spice | the column above the leaf cells, with the FSM as a d_cosim instance |
 | rtl/ | calibration FSM, its Icarus testbenches, and its OpenROAD flow settings |
-| benches/ | ngspice testbenches and the bench SPAD model; benches/model/ holds the model's block testbenches and the shortened column |
+| benches/ | ngspice testbenches, the bench SPAD model and benches/codes.spice, the typical calibrated codes at which pixel_match and the stack testbench run (the row listed_code holds the column to them); benches/model/ holds the model's block testbenches and the shortened column |
 | thorn_quench/ | dead-time extractor, column post-processing, the calibration model and its testbench, wiring capacitance per net |
-| scripts/ | logic testbench, reset test and flow script, each run by signoff; the generators of the layout pictures |
-| signoff/ | sign-off configurations (column, and the drawn dac and pixel stack), the locked limits and the pending list |
+| scripts/ | logic testbench, reset test and flow script, each run by signoff; the generators of the layout pictures; floorplan_routes.py, which prints the route table whose loads netlist/column.spice carries |
+| signoff/ | sign-off configurations (column, and the drawn dac and pixel stack), signoff/include/column_cells.toml with the drawn cells that the column, the seeds and the crossings share, the locked limits and the pending list |
 | tests/ | pytest tests; tests/cases holds their inputs, tests/faults the planted faults |
 | doc/ | datasheet, design review, design failures, the dac and pixel layouts, and the plots with their generators in scripts/ |
 
@@ -303,47 +335,65 @@ Run the tests (pytest, then `signoff run` on every configuration in signoff/):
 
 `.ci/run` installs what the tests need and runs `make test` on a fresh clone.
 
+Check the drawn stack (DRC, LVS, extraction, the stack's own rows and its planted fault):
+
+    signoff run signoff/pixel_stack.toml
+
 Run the model against the shortened column at typical, which prints both codes and dead times,
 the yield and the count loss:
 
     signoff sim signoff/column.toml model --corner typical --at vex=1.0 --samples 0
 
-`make layout` draws the dac into build/layout/dac.gds. `make crossings` runs the column, the
+`make layout` draws the dac, the pixel tile and the stack into build/layout/. `make crossings` runs the column, the
 dac and the comparator once at the supply, temperature and rppd crossings (benches/crossings.toml),
-`make seeds` the column with eight mismatch seeds (benches/seeds.toml) and `make sweep` the model
-testbench at vex 1.5 V, all outside CI. `make plots` installs matplotlib from PyPI and redraws
+`make seeds` the column with eight mismatch seeds (benches/seeds.toml), `make convergence` the
+column at a tenth of CI's reltol and of its largest step, and `make sweep` the model testbench at
+vex 1.5 V, all outside CI. `make plots` installs matplotlib from PyPI and redraws
 doc/plots from the runs of `make test` and `make sweep` (PLOT_RUNS and PLOT_SWEEP name other run
 folders).
 
 ## Run time
 
-CPU time of one column run with the extracted DAC array (one thread, KLU, read with
-/usr/bin/time from the runs in the results table):
+The CI run of `.ci/run` on a fresh clone of commit 3eb5308 with an empty HOME, held to two cores
+of this machine (taskset), took 86.0 CPU-minutes (5,117 s user and 43 s system, read with GNU
+time) and 44.2 minutes, against the 150 CPU-minutes set for it and the 120 aimed at; the same
+run of commit 79b3618, with the same figures, took 81.5 CPU-minutes and 41.9 minutes. The same
+measurement on a fresh clone of commit 7b4acca, the commit before the wire loads, took 84.9
+CPU-minutes (5,050 s and 44 s) and 44 minutes here. The design review's machine measured 211.9
+CPU-minutes (two cores) and 229.5 (eight cores) for that same commit 7b4acca, 2.5 to 2.7 times
+this machine's figure, so the figure depends on the machine more than on any saving made since,
+and the row ci_budget stays in signoff/pending until a run on such a machine is inside the
+limit. Split by testbench for the run of commit 3eb5308, from the run folders' file times
+(`run-times`, clock minutes of each run while two shared the cores):
 
-| Corner | vex 1.0 V (3.5 us) | vex 2.0 V (3.1 us) |
-| --- | --- | --- |
-| typical | 9.7 min | 8.7 min |
-| slow_cold | 9.8 min | 8.6 min |
-| fast_hot | 9.5 min | 8.5 min |
+| Configuration and testbench | Runs | Minutes | Per run |
+| --- | --- | --- | --- |
+| column: column | 6 | 35.7 | 5.94 |
+| column: model | 6 | 20.1 | 3.35 |
+| column: pixel_match | 43 | 8.4 | 0.19 |
+| column: comparator_offset | 80 | 7.5 | 0.09 |
+| dac: dac | 3 | 2.5 | 0.82 |
+| column: model_yield | 2 | 2.4 | 1.22 |
+| dac: dac_monotonic | 40 | 1.9 | 0.05 |
+| column: pixel | 6 | 1.3 | 0.22 |
+| pixel_stack: pixel_stack | 6 | 1.3 | 0.21 |
+| column: logic_flow | 1 | 0.9 | 0.89 |
+| dac: dac_linearity | 1 | 0.6 | 0.62 |
 
-CPU time of the model testbench in the CI run, block testbenches and shortened column as the
-testbench prints them:
+The column configuration's three planted faults took 143 s on the clock. The model testbench
+prints its own CPU time: 56 to 98 s for the block testbenches and 118 to 130 s for the shortened
+column at each corner and excess level. The six column runs and the six model points are two
+thirds of the total; their number is fixed by the specification's corners and both excess
+levels, and their length by the calibration's 1.46 us and the frames that the rows read.
 
-| Corner | vex 1.0 V | vex 2.0 V |
-| --- | --- | --- |
-| typical | 137 s and 239 s | 139 s and 229 s |
-| slow_cold | 184 s and 232 s | 166 s and 243 s |
-| fast_hot | 131 s and 228 s | 132 s and 231 s |
+Against commit 7b4acca the column testbench costs about 10% more Newton iterations for its
+0.8 ns largest step (59,520 against 54,158 at typical, vex 1.0 V, before the wire loads), which
+the skew needs, and the landing bridges about 3% more CPU (369.8 against 359.8 s at typical,
+vex 1.0 V); comparator_offset stops at its first decision after strobe 21 (0.75% fewer
+iterations), and pixel_match and the ramps testbench hold their seven idle pixels as one
+instance. Savings that were tried and left out, with their figures, are in doc/failures.rst:
+the FSM's clock made in the digital domain (16% of the column's CPU, but the co-simulation then
+stepped back in time at strobe edges), fewer flat strobes in comparator_offset (5 to 9%, but one
+seed's offset moved by 1.2 mV), and a coarser step, looser tolerances or fewer samples or
+corners, which the figures or the specification forbid.
 
-The six model runs took 38 CPU-minutes, against the 25 that were planned for them, and
-model_yield 4.3 CPU-minutes for its two runs at typical (doc/failures.rst). The CI run of
-`.ci/run` on a fresh clone with an empty HOME took 184 CPU-minutes (user and system time of the
-whole script, read with /usr/bin/time) and 34 minutes on 8 cores, over the 150 CPU-minutes set
-for it. The three runs of `make sweep` shared the machine with it for its first 18 minutes. A
-second run on a fresh clone of the commit with the datasheet, alone on the machine, gave the same
-figures and took 191 CPU-minutes and 31 minutes. The
-previous CI run, before the model, took 119 to 125 CPU-minutes: 60 minutes for the six column
-runs, 26 for pixel_match (43 runs), 14 for comparator_offset (80 samples), 7.8 for the dac
-testbench at three corners, 5.5 for dac_monotonic, 2.2 for dac_linearity, 1.6 for the pixel
-testbench, 0.6 for the planted faults and about 4.5 for the flow. CPU time of the same runs
-varied by up to a fifth between CI runs on this machine.
