@@ -54,7 +54,7 @@ vtrigger3 trigger3 0 pwl(0 0 {t_inner} 0 {t_inner + 0.2n} 1 {t_inner + 1n} 1 {t_
 .csparam t_end={t_end}
 .csparam t_inner={t_inner}
 
-.save v(anode0) v(anode3) v(anode_replica) v(hold_replica) v(trigger0) v(trigger3) v(bias) v(hit0) v(hit3)
+.save v(anode0) v(anode3) v(anode_replica) v(hold_replica) v(trigger0) v(trigger3) v(bias)
 .tran 0.5n {t_stop}
 
 * both pixels are printed under one name, so that one row holds each of them against the replica

@@ -19,9 +19,10 @@ vsense sense anode 0
 * the switch holds while 1 kohm times the avalanche current stays above 0.1 V
 bcontrol control 0 v=v(trigger)+1000*i(vsense)
 
-* roff is 10 Tohm, because at 10 Gohm the open switch drove up to 0.2 nA through the ideal diode of
-* every dark spad, and the column met steps that converged at no size (slow_cold, vex 2.0 V, at
-* 1.93 us; mismatch seed 4 at 0.47 us)
+* roff is 10 Tohm: at 10 Gohm the open switch drove up to 0.2 nA through the ideal diode of every
+* dark spad, and two column runs stopped with a time step too small (slow_cold, vex 2.0 V, at
+* 1.93 us; mismatch seed 4 at 0.47 us). Both ran through at 10 Tohm; the cause inside the solver
+* was not found (doc/failures.rst)
 .model latch sw(vt=0.5 vh=0.4 ron=1 roff=1e13)
 * eg and xti are cleared because the steep diode otherwise fails the operating point at -40 C and 85 C
 .model ideal d(is=1e-9 n=0.01 eg=0.01 xti=0)

@@ -399,8 +399,8 @@ The repairs then added cost: the 0.8 ns largest step (10% more Newton iterations
 section "Clock edges stepped over") and the landing bridges (about 3%). The CI run of commit
 79b3618 took 81.5 CPU-minutes and 41.9 minutes here, and that of commit 3eb5308, with the same
 figures and the stack testbench's clear pulse, 86.0 and 44.2: within the 150 and the 120 aimed at
-on this machine. By the review's ratio they would take about 200 to 215 on the review's machine,
-so the row ci_budget stays in signoff/pending with both figures.
+on this machine, so the limit is met as measured here. By the review's ratio they would take
+about 200 to 215 on the review's machine, which was not measured.
 
 Stale stack netlist
 -------------------
@@ -467,7 +467,8 @@ flipped. When the flip comes before strobe 21, the strobes in between carry the 
 other decision, and the input then rises by 0.6 to 0.8 mV a strobe rather than 1 mV, so negative
 offsets read up to 1.4 mV too large (seed 1 at vex 1.0 V: -7.48 mV, against -6.10 mV at its
 flipping strobe). Reading inp - tap at the flipping strobe would give a sigma of 4.76 mV at vex
-1.0 V and 4.17 mV at 2.0 V, against 5.03 and 4.39 mV. The reading errs on the large side and is
+1.0 V and 4.17 mV at 2.0 V, against 5.03 and 4.39 mV from the same samples (before the
+comparator's 5 fF input wiring; CI now reads 5.03 and 4.35 mV). The reading errs on the large side and is
 left as it is.
 
 Steps that converge at no size
@@ -477,8 +478,8 @@ The CI run of the commit with the wire loads stopped the column at slow_cold, ve
 into its transient, with "timestep too small" at the switch of pixel 6's bench SPAD, which was
 dark at the time. Mismatch seed 4 at typical had stopped the same way at 0.47 us, at node iref.
 The same deck stops at the same time point on every run, so a stop is deterministic, not load-
-or machine-dependent. Two kinds of stop were read. At typical, every one falls during a replica
-ramp, as the replica's anode falls through about 0.32 V at vex 1.0 V and the replica's own sense
+or machine-dependent. Two kinds of stop were read. At typical, every one read here falls during a
+replica ramp, as the replica's anode falls through about 0.32 V at vex 1.0 V and the replica's own sense
 chain switches (in a run that went through, that switching kicks charge_hv by about 9 mV), and
 ngspice names node iref, the first node of the netlist that fails its convergence test. At
 -40 C the stops fall in the steep one-way diode of a dark bench SPAD. Which runs stop moves with
@@ -493,7 +494,8 @@ What was tried, each on a deck that stopped:
   through, but the column at typical, vex 1.0 V, stopped at 0.254 us instead. Not kept.
 * itl4=40, abstol=1e-11 and gmin=1e-11 on the shortened column: each stopped at the same time
   point. Trapezoidal integration stopped later, at 1.45 us. rshunt=1e12 let the shortened
-  column through (its dead time 0.005% longer) but not the column at typical or at slow_cold.
+  column through (its dead time 0.005% longer) but not the column at typical (with the 1 pF)
+  or at slow_cold (with the 10 Gohm switch).
   None is kept.
 * The SPAD's one-way diode shorted: the shortened column ran through, but its dead time moved by
   0.35%. Not kept.
@@ -523,7 +525,7 @@ same to the printed digit, and let the column at slow_cold, vex 2.0 V, through. 
 on a fresh clone with it, the column at typical, vex 1.0 V, stopped at 1.076 us (node iref), while
 the replica's anode fell through 0.32 V and the replica's sense chain switched (sense from 2.49 to
 1.71 V in the last two accepted steps). The same deck with Sparse in place of KLU stopped earlier,
-at 0.254 us, so the solver's pivoting is not the cause. The resistor was not kept, and
+at 0.254 us, so KLU's pivoting alone is not the cause. The resistor was not kept, and
 `make sweep` keeps its stop at slow_cold, vex 1.5 V.
 
 The model's comparator_mismatch testbench stopped the same way at fast_hot, vex 1.0 V, at its first

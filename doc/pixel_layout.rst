@@ -210,8 +210,9 @@ A column run simulates nine lone tiles rather than the stack, so the netlist als
 that the stack's top cell and end tiles give each net (the stack's extraction less nine tiles'):
 1.48 fF on bias, 3.50 fF on clear_hv, 3.37 fF on each live anode, 1.84 fF on the replica's anode
 and 1.43 fF on each hold. Crossings count 0.04 fF each, and the lines' loads are lumped to vss.
-The release line carries 3.6 fF more than the strobe line, which level_up turns into about 6 ps of
-skew. pixel_match and the model's ramps testbench put the same estimates on the bias line and on
+The release line carries 3.6 fF more than the strobe line, a skew estimated at a few ps from
+level_up's drive and not simulated apart; the column's skew row reads -0.042 to 0.029 ns over the
+corners with these loads (CI run of commit 3eb5308). pixel_match and the model's ramps testbench put the same estimates on the bias line and on
 the anodes, and the stack testbench the replica's route and the comparator's input wiring.
 
 Rails
