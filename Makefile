@@ -95,7 +95,7 @@ clean:
 
 # supply, temperature and rppd crossings, once outside CI; the README keeps the figures
 crossings: all
-	signoff sim benches/crossings.toml column dac comparator_offset -j 4 --out build/crossings
+	signoff sim benches/crossings.toml column dac comparator_offset rearm -j 4 --out build/crossings
 
 # the column under eight fixed mismatch seeds at typical, both excess levels; the README keeps every sample
 seeds: all
