@@ -94,29 +94,30 @@ C {lab_pin.sym} 1280 260 0 1 {name=l46 lab=hold}
 C {lab_pin.sym} 1320 290 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1320 260 0 1 {name=l48 lab=vss}
 T {half the pull-up, falling edge not critical} 1260 310 0 0 0.15 0.15 {}
-T {anode sense, restoring inverters at minimum size} 0 430 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M11 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {anode sense, restoring inverters} 0 430 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M11 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l49 lab=sense_n}
 C {lab_pin.sym} -20 520 0 1 {name=l50 lab=anode}
 C {lab_pin.sym} 20 550 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l52 lab=vss}
-T {strong n against a very weak p: trip 0.45 to 0.68 V} -40 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 520 0 0 {name=M12 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 490 0 1 {name=l53 lab=vdd}
+T {strong n against a weak p: trip 0.58 to 0.77 V} -40 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 520 0 0 {name=M12 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 490 0 1 {name=l53 lab=pull_up}
 C {lab_pin.sym} 240 520 0 1 {name=l54 lab=anode}
 C {lab_pin.sym} 280 550 0 1 {name=l55 lab=sense_n}
 C {lab_pin.sym} 280 520 0 1 {name=l56 lab=vdd}
-T {very weak p: under 1 uA while masked} 220 570 0 0 0.15 0.15 {}
+T {weak p: sense falls within 4 ns of the trip on the recharge ramp} 220 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 520 0 0 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 490 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 500 520 0 1 {name=l58 lab=sense_n}
 C {lab_pin.sym} 540 550 0 1 {name=l59 lab=sense}
 C {lab_pin.sym} 540 520 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 520 0 0 {name=M14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 520 0 0 {name=M14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 490 0 1 {name=l61 lab=sense}
 C {lab_pin.sym} 760 520 0 1 {name=l62 lab=sense_n}
 C {lab_pin.sym} 800 550 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 800 520 0 1 {name=l64 lab=vss}
+T {wide n: a low threshold for the slow rise of sense_n} 740 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 520 0 0 {name=M15 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 490 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1020 520 0 1 {name=l66 lab=sense}
@@ -127,6 +128,12 @@ C {lab_pin.sym} 1320 490 0 1 {name=l69 lab=sense_b}
 C {lab_pin.sym} 1280 520 0 1 {name=l70 lab=sense}
 C {lab_pin.sym} 1320 550 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1320 520 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 520 0 0 {name=M42 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 490 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 1540 520 0 1 {name=l206 lab=hold}
+C {lab_pin.sym} 1580 550 0 1 {name=l207 lab=pull_up}
+C {lab_pin.sym} 1580 520 0 1 {name=l208 lab=vdd}
+T {switch: no sense current while masked, eleven times M12} 1520 570 0 0 0.15 0.15 {}
 T {clear: nor of hold and clear, minimum size} 0 690 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M17 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l73 lab=vdd}

@@ -125,17 +125,18 @@ set s3 4.35
 array set xt {vdd 0.35 hold_n 0.9 slave_n 0.9 clear 0.9 vss 1.55 rst_n 2.1 anode 2.24 sink_on 2.65 sense_n 3.3
     sense 3.3 hit 3.3 master 3.9 vex 3.995 hold 4.5 dummy 4.985}
 
-# vdd well at the anode edge: the sense pull-up M12 on the anode, the comparator-input dummies M41 and M6,
-# and the hold inverter's M9
+# vdd well at the anode edge: the sense pull-up M12 on the anode above its supply switch M42 on hold,
+# the comparator-input dummies M41 and M6, and the hold inverter's M9
 set yb 1.42
 R nwell -0.62 0 [expr {$P + 0.62}] [expr {$yb + 21.3}]
 ntap 0 0.62 $P 0.92
 fet M9 sg13_hv_pmos 12 0.45 1 t 0.75 [expr {$yb + 6.095}]
-fet M12 sg13_hv_pmos 0.3 20 1 r 1.965 [expr {$yb + 10.34}]
+fet M42 sg13_hv_pmos 1 0.45 1 r 2.3 [cy M9 g]
+fet M12 sg13_hv_pmos 0.3 1.5 1 r 1.965 [expr {[cy M9 g] + 2.06}]
 fet M41 sg13_hv_pmos 2 2 2 r 3.86 [expr {$yb + 2.53}]
 fet M6 sg13_hv_pmos 2 2 2 r 3.86 [expr {$yb + 20.68 - 2.53}]
 reach M9 0 0.92
-R m1 1.79 0.92 1.95 [top M12 1]
+R m1 1.79 0.92 1.95 [top M42 1]
 # M41's stripes to vdd below and to a well tap beside M12, which keeps its far end within reach of a tie;
 # M6's stripes to vss above
 ntap 2.835 10.7 4.6 11.2
@@ -147,7 +148,7 @@ ptap 0 $yT1 $P [expr {$yT1 + 0.3}]
 # switch row: M40 and M7 of the mask switch, the sense device M11; gates on top, tops level
 set yA [expr {$yT1 + 10.75}]
 fet M40 sg13_hv_nmos 8.5 0.45 1 t 0.9 [expr {$yA - 4.155}]
-fet M11 sg13_hv_nmos 8 0.45 1 t 2.24 [expr {$yA - 3.905}]
+fet M11 sg13_hv_nmos 10 0.45 1 t 2.24 [expr {$yA - 4.905}]
 fet M7 sg13_hv_nmos 10 0.45 2 t 3.995 [expr {$yA - 4.905}]
 reach M11 0 [expr {$yT1 + 0.3}]
 
@@ -199,11 +200,12 @@ v1 [cx M1 1] $ydrain
 H m2 [expr {$xt(anode) - 0.19}] [expr {[cx M1 1] + 0.15}] $ydrain 0.2
 v2 $xt(anode) $ydrain
 
-# sense_n from M11's drain and M12's drain
+# sense_n from M11's drain and M12's drain, M42's drain to M12's source, M42's gate on the hold bar
 set y [expr {$yA - 3.0}]
 v1 [cx M11 1] $y
 H m2 [expr {[cx M11 1] - 0.145}] [expr {$xt(sense_n) + 0.145}] $y 0.2
 v2 $xt(sense_n) $y
+R m1 1.765 [bot M42 0] 1.975 [top M12 1]
 set ysn [cy M12 0]
 R m1 1.765 [bot M12 0] 1.975 [expr {[top M12 0] + 0.2}]
 via 1 [cx M12 0] $ysn {0.105 0.15} {0.145 0.1}
@@ -220,6 +222,7 @@ lassign [gpad M9] x yh9
 vg $x $yh9
 H m2 [expr {$x - 0.145}] [expr {$xt(hold) + 0.145}] $yh9 0.2
 v2 $xt(hold) $yh9
+vg [cx M42 g] $yh9
 set yhn9 7.1
 v1 [cx M9 1] $yhn9
 H m2 0.55 [expr {[cx M9 1] + 0.145}] $yhn9 0.2
@@ -260,7 +263,7 @@ vg $x $ysoff
 
 # inverters: sink_on to sink_off, sense_n to sense, sense to sense_b
 set y0 [expr {$yT3 + 0.3}]
-row $y0 0 {{0.95 M4 1 M5 0.5} {2.65 M13 1 M14 0.5} {4.35 M15 1 M16 0.5}}
+row $y0 0 {{0.95 M4 1 M5 0.5} {2.65 M13 1 M14 1} {4.35 M15 1 M16 0.5}}
 set yT4 [expr {$y0 + 5.14}]
 foreach {n p} {M5 M4 M14 M13 M16 M15} {
     reach $n 0 $y0
