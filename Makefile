@@ -77,16 +77,19 @@ plots: build/layout/dac.gds build/layout/pixel.gds build/layout/pixel_stack.gds
 	python3 scripts/pixel_plot.py build/layout doc/plots
 	python3 scripts/datasheet_plots.py --runs $(PLOT_RUNS) --sweep $(PLOT_SWEEP) --out doc/plots
 
-# the model testbench between the two excess levels, once outside CI, for the dead-time plot
+# the model testbench between the two excess levels, once outside CI, for the dead-time plot, and the
+# rearm testbench there at the typical code of that run, at the corners and at the crossings
 sweep: all
 	signoff sim signoff/column.toml model --at vex=1.5 -j 3 --out build/sweep
+	signoff sim signoff/column.toml rearm --at vex=1.5 --at code=55 -j 3 --out build/sweep_rearm
+	signoff sim benches/crossings.toml rearm --at vex=1.5 --at code=55 -j 4 --out build/sweep_rearm_crossings
 
 # the column at typical, vex 1.0 V, with a tenth of CI's reltol and a tenth of its largest step,
 # once outside CI; the README keeps the figures beside CI's
 convergence: all
 	@mkdir -p build/convergence
-	sed 's/^\.tran 0\.1n {tstop} 0 0\.8n$$/.tran 0.1n {tstop} 0 0.08n/' benches/column.spice > build/convergence/column_step.spice
-	grep -q '^\.tran 0\.1n {tstop} 0 0\.08n$$' build/convergence/column_step.spice
+	sed 's/^\.tran 0\.1n {tstop} 0 0\.4n$$/.tran 0.1n {tstop} 0 0.04n/' benches/column.spice > build/convergence/column_step.spice
+	grep -q '^\.tran 0\.1n {tstop} 0 0\.04n$$' build/convergence/column_step.spice
 	signoff sim benches/convergence_reltol.toml column --corner typical --at vex=1.0 --samples 0 -j 1 --out build/convergence/reltol
 	signoff sim benches/convergence_step.toml column --corner typical --at vex=1.0 --samples 0 -j 1 --out build/convergence/step
 

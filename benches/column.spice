@@ -135,7 +135,9 @@ ccode6 code6 0 5f
 * After a clock corner ngspice steps a tenth of the largest step, before the source has posted its
 * next corner, so with 5 ns the 0.1 ns clock edge was stepped over at about one edge in ten and
 * the FSM saw it up to 0.45 ns late. A 0.8 ns largest step keeps that step inside the edge.
-.tran 0.1n {tstop} 0 0.8n
+* The step is 0.4 ns because at 0.8 ns some runs stopped with a time step too small where the
+* replica's anode crosses its sense trip during the search.
+.tran 0.1n {tstop} 0 0.4n
 
 * calibration
 .meas tran reset_release when v(rst_n)={vdd_logic/2} rise=1

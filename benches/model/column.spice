@@ -65,8 +65,8 @@ ccode6 code6 0 5f
 .options method=gear
 .save v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(trigger) v(anode)
 + v(anode_replica) v(xcore.tap) v(xcore.charge_hv) v(xcore.clock_hv)
-* a 0.8 ns largest step, as in the column testbench, keeps every clock edge in the FSM's view
-.tran 0.1n {trigger + 120n} 0 0.8n
+* a 0.4 ns largest step, as in the column testbench, keeps every clock edge in the FSM's view
+.tran 0.1n {trigger + 120n} 0 0.4n
 
 .meas tran reset_release when v(rst_n)={vdd_logic/2} rise=1
 .meas tran done_rise when v(done)={vdd_logic/2} rise=1
