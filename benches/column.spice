@@ -126,7 +126,7 @@ ccode4 code4 0 5f
 ccode5 code5 0 5f
 ccode6 code6 0 5f
 
-.options method=gear
+.options method=trap
 .save v(rst_n) v(done) v(saturated) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(hit0) v(hit1) v(hit2) v(hit3) v(hit4) v(hit5) v(hit6) v(hit7)
 + v(trig0) v(trig1) v(trig2) v(trig3) v(trig4) v(trig5) v(trig6) v(trig7)
@@ -135,8 +135,8 @@ ccode6 code6 0 5f
 * After a clock corner ngspice steps a tenth of the largest step, before the source has posted its
 * next corner, so with 5 ns the 0.1 ns clock edge was stepped over at about one edge in ten and
 * the FSM saw it up to 0.45 ns late. A 0.8 ns largest step keeps that step inside the edge.
-* The step is 0.4 ns because at 0.8 ns some runs stopped with a time step too small where the
-* replica's anode crosses its sense trip during the search.
+* The step is 0.4 ns, and the integration trapezoidal, because with gear some runs stopped with a
+* time step too small where anodes cross the sense trip (doc/failures.rst).
 .tran 0.1n {tstop} 0 0.4n
 
 * calibration
