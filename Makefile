@@ -81,8 +81,8 @@ plots: build/layout/dac.gds build/layout/pixel.gds build/layout/pixel_stack.gds
 # rearm testbench there at the typical code of that run, at the corners and at the crossings
 sweep: all
 	signoff sim signoff/column.toml model --at vex=1.5 -j 3 --out build/sweep
-	signoff sim signoff/column.toml rearm --at vex=1.5 --at code=55 -j 3 --out build/sweep_rearm
-	signoff sim benches/crossings.toml rearm --at vex=1.5 --at code=55 -j 4 --out build/sweep_rearm_crossings
+	signoff sim signoff/column.toml rearm --at vex=1.5 --at code=54 -j 3 --out build/sweep_rearm
+	signoff sim benches/crossings.toml rearm --at vex=1.5 --at code=54 -j 4 --out build/sweep_rearm_crossings
 
 # the column at typical, vex 1.0 V, with a tenth of CI's reltol and a tenth of its largest step,
 # once outside CI; the README keeps the figures beside CI's

@@ -24,6 +24,13 @@ pixels and replica share the bias line and the pixel cell, that code gives every
 same ramp. During the search every live pixel is held at vex with its sink off, because a
 pixel's sink follows its hold (mask or busy), so only the replica's sink conducts.
 
+A pixel's sense inverter is skewed to trip as the anode falls below 0.58 to 0.76 V (over the
+corners), above the 0.2 to 0.4 V at which the dead time ends. The frame's clear resets the hit
+flip-flop, which is armed again once the anode has recharged below that trip, so a pixel latches
+an avalanche that comes in the next frame after its dead time. The sense inverter's pull-up is
+switched off while a pixel is masked, so a masked pixel, its anode at vex, draws no current
+through it.
+
 ::
 
     iref ─> DAC (7 bit) ─> 1:2 PMOS mirror ─> master diode ──────────────── bias ─┬────────┐
@@ -84,7 +91,7 @@ change of vex or temperature calls for a reset.
 Electrical characteristics
 --------------------------
 
-Figures come from the CI run of ``.ci/run`` on a fresh clone of commit 3eb5308, with the
+Figures come from the CI run of ``.ci/run`` on a fresh clone of commit 35eff63, with the
 column's wire loads from its floorplan, unless a row names another run. Column, pixel and matching figures are simulated with the
 extracted DAC array and the extracted pixel tile for every pixel and the replica, the comparator,
 ladder and level shifters from their schematics, and the FSM through d_cosim. Corners are
@@ -104,29 +111,29 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - From (testbench)
    * - Mean pixel dead time after calibration (limit 95 to 105)
      - vex 1.0 V
-     - 99.55
-     - 99.70
-     - 99.73
+     - 98.82
+     - 98.82
+     - 100.23
      - ns
      - extracted DAC and tiles (column)
    * -
      - vex 2.0 V
-     - 100.90
-     - 100.94
-     - 101.03
+     - 101.41
+     - 101.52
+     - 101.54
      - ns
      - extracted DAC and tiles (column)
    * - Calibrated code
      - vex 1.0 / 2.0 V
-     - 28 / 82
-     - 28 / 82
-     - 28 / 82
+     - 27 / 81
+     - 28 / 81
+     - 28 / 81
      -
      - extracted DAC and tiles (column)
    * - Pixel dead-time sigma against the replica (limit 4, stretch 2)
      - typical, vex 1.0 V, 40 samples
      -
-     - 1.53
+     - 1.75
      -
      - %
      - extracted DAC and tiles (pixel_match)
@@ -160,23 +167,23 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - extracted DAC and tiles (column)
    * - Static power, no hits, ladder and reference included (limit 400)
      - typical, vex 1.0 / 2.0 V
-     - 186
+     - 170
      -
-     - 247
+     - 243
      - uW
      - extracted DAC and tiles (column)
    * - Current of vex during a search, live pixels unmasked
      - vex 1.0 V
-     - 17.95
-     - 18.41
-     - 18.96
+     - 17.77
+     - 18.24
+     - 18.78
      - uA
      - extracted DAC and tiles (column)
    * -
      - vex 2.0 V
-     - 36.26
-     - 37.08
-     - 38.11
+     - 35.96
+     - 36.76
+     - 37.80
      - uA
      - extracted DAC and tiles (column)
    * - FSM power, clock running
@@ -188,37 +195,37 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - routed FSM (logic_flow)
    * - Model against transistors on calibrated dead time (limit 3)
      - every corner, both vex
-     - 0.04
-     - 0.09 / 0.29
-     - 0.71
+     - 0.13
+     - 2.37 / 0.33
+     - 2.37
      - %
      - model, extracted DAC and tile (model)
    * - Model columns with the mean dead time in 95 to 105 ns (row: 99.7 at typical)
      - every corner, both vex
-     - 99.99
-     - 99.99 / 100.00
+     - 99.95
+     - 99.98 / 100.00
      - 100.00
      - %
      - model (model, model_yield)
    * - Single pixels in 95 to 105 ns
      - every corner, both vex
-     - 99.84
-     - 99.95 / 99.95
-     - 99.99
+     - 99.35
+     - 99.85 / 99.79
+     - 99.95
      - %
      - model (model)
    * - Sigma of the column mean dead time
      - vex 1.0 V
-     - 1.17
-     - 1.17
-     - 1.19
+     - 1.23
+     - 1.24
+     - 1.28
      - %
      - model (model)
    * -
      - vex 2.0 V
-     - 0.76
-     - 0.80
+     - 0.81
      - 0.86
+     - 0.93
      - %
      - model (model)
    * - Recharge current, code 0 (limit 10 at most)
@@ -256,18 +263,32 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - 0.50
      - mV rms
      - schematic (comparator_noise in model)
+   * - Dead time less the time until the hit flip-flop is armed again after a clear
+     - vex 2.0 V
+     - 8.31
+     - 13.52
+     - 18.65
+     - ns
+     - extracted tile and DAC (rearm)
+   * - Second avalanche 104 ns after the first, in the next frame
+     - both vex
+     - latched
+     - latched
+     - latched
+     -
+     - extracted tile and DAC (rearm)
    * - Burst frame mean dead time, seven pixels within 1 ns
      - vex 1.0 V
-     - 98.81
-     - 98.89
-     - 98.92
+     - 97.86
+     - 97.86
+     - 99.47
      - ns
      - extracted DAC and tiles (column)
    * - Release-to-strobe skew, less five cycles (limit 0.5)
      - both vex
-     - -0.042
-     - -0.037 / 0.022
-     - 0.029
+     - -0.044
+     - -0.039 / 0.038
+     - 0.048
      - ns
      - extracted DAC and tiles (column)
    * - Pixel against the replica in the stack, end pixel and pixel beside the replica
@@ -287,8 +308,11 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
 
 Where a typical entry holds two values, they are for vex 1.0 and 2.0 V. The stack rows fire two
 live pixels of the drawn stack against the replica at the typical calibrated currents, fed from a
-copy of the sink. The eight-seed spread of the column under mismatch, run before the pixel was
-drawn (``make seeds``, outside CI), is in the README.
+copy of the sink. The eight-seed spread of the column under mismatch (``make seeds``, outside CI)
+is in the README. The rearm testbench fires one slice twice, 104 ns apart with the frame's clear from 50 to
+60 ns after the first avalanche, at the listed codes. At vex 1.0 V the flip-flop is armed as the
+clear ends, 61 to 62 ns after the avalanche. At the four crossings of process with supply and
+temperature the least margin is 4.98 ns (ff, 85 C, vdd 2.97 V, vex 2.0 V, ``make crossings``).
 
 Calibration yield and count loss
 --------------------------------
@@ -298,24 +322,23 @@ sink current at every code comes from the DAC testbench, the pixel's and the rep
 anode capacitance, start level and avalanche time from their ramps at three codes, and the
 comparator's tap, offset, aperture lag and noise from testbenches under the column's strobe
 pattern, all at the same corner and excess bias. Each of 10,000 model columns draws its own DAC
-leg errors (unit sigma 1.9 to 2.3%), replica and pixel sink errors (0.77 to 0.92%) and comparator
-offset (3.3 to 5.0 mV) from fixed-seed mismatch runs of those blocks, and a noise sample for each
-decision. 99.99% or more of the columns have a mean dead time within 95 to 105 ns at every corner
-and excess bias, and 99.84% or more of single pixels. The histogram shows typical (model).
+leg errors (unit sigma 2.0 to 2.3%), replica and pixel sink errors (0.84 to 1.02%) and comparator
+offset (3.4 to 5.0 mV) from fixed-seed mismatch runs of those blocks, and a noise sample for each
+decision. 99.95% or more of the columns have a mean dead time within 95 to 105 ns at every corner
+and excess bias, and 99.35% or more of single pixels. The histogram shows typical (model).
 
-The model's sigma of the column mean is 1.17% at vex 1.0 V and 0.80% at 2.0 V (typical). Eight
+The model's sigma of the column mean is 1.24% at vex 1.0 V and 0.86% at 2.0 V (typical). Eight
 transistor columns under mismatch on the drawn column (``make seeds``, extracted DAC and tiles,
-outside CI) spread by 0.56% and 0.33%, with mean codes of 28.75 and 82.9 against 28 and 82
-without mismatch; eight samples do not settle whether the model's wider spread is a term that
-the transistors lack.
+outside CI) spread by 1.57% at vex 1.0 V, with a mean code of 28 against 28 without mismatch,
+and seven that completed at 2.0 V by 0.82%, with a mean code of 82 against 81.
 
 .. image:: plots/yield_histogram.png
 
 Latches are read and cleared in 150 ns frames, and a pixel latches at most one hit a frame.
 The model counts the photons lost against the photon rate per pixel with an event simulation,
 taking the pixel as insensitive for its dead time (non-paralysable). At typical, vex 1.0 V, one
-pixel at the calibrated dead time loses 1.1% at 100 kcps, 9.8% at 1 Mcps and 53.5% at 10 Mcps,
-and the column with its Monte Carlo dead times loses the same to within 0.05% (model). Below
+pixel at the calibrated dead time loses 1.1% at 100 kcps, 9.9% at 1 Mcps and 53.7% at 10 Mcps,
+and the column with its Monte Carlo dead times loses the same to within 0.1% (model). Below
 about 1 Mcps the loss grows in proportion to the rate (about r (T^2 + tau^2) / 2T for frame T and
 dead time tau).
 
@@ -327,9 +350,8 @@ Curves
 The dead time against the excess bias shows the shortened column and the model from the model
 testbench (CI run at 1.0 and 2.0 V, ``make sweep`` at 1.5 V) and the column testbench's mean of
 seven pixels (CI run), all with the extracted DAC array and tiles. At vex 1.5 V the shortened
-column kept the model's code at typical and fast_hot (55, errors of 0.01% and 0.51%); its run at
-slow_cold stopped in the bench SPAD's diode and gives no point there. At slow_cold, vex 2.0 V,
-the transistors keep one code more than the model (82 against 81, an error of 0.71%).
+column kept the model's code at every corner (54, 54 and 55, errors of 0.46, 0.53 and 0.23%). At typical, vex 1.0 V,
+the transistors keep one code more than the model (28 against 27, an error of 2.37%).
 
 .. image:: plots/dead_time_vs_excess.png
 
@@ -366,9 +388,9 @@ Limitations
 -----------
 
 * Bursts. When all seven live pixels fire within 1 ns, their sinks pull the shared bias line and
-  each dead time is about 0.7% shorter than a lone pixel's (burst frame 98.81 to 98.92 ns against
-  99.55 to 99.73 ns at vex 1.0 V, column testbench, extracted DAC and tiles). Six pixels fired
-  15 ns apart give 99.40 to 99.54 ns.
+  each dead time is 0.8 to 1.0% shorter than a lone pixel's (burst frame 97.86 to 99.47 ns against
+  98.82 to 100.23 ns at vex 1.0 V, column testbench, extracted DAC and tiles). Six pixels fired
+  15 ns apart give 98.69 to 100.03 ns.
 * Dead time between the calibrated code and the next. The search keeps the largest code whose
   replica ramp outlasts the strobe, so quantisation adds up to one LSB of current (1.7% at vex
   1.0 V, 0.9% at 2.0 V) to the spread.
@@ -389,9 +411,11 @@ Limitations
   retriggering during the recharge.
 * The model testbench takes about 3 to 4 CPU-minutes a corner and excess level in the CI run (56
   to 98 s of block testbenches and 118 to 130 s of shortened column on the machine that ran it).
-* Bench runs that stop. Some column runs stop with a time step too small during a replica ramp or
-  in a dark bench SPAD at -40 C; which runs stop moves with changes that leave the figures in
-  place, and the cause is not found (doc/failures.rst). CI's runs and the eight seeds complete.
+* Bench runs that stop. With gear integration some column runs stopped with a time step too
+  small as anodes crossed the sense trip, and at -40 C in a dark bench SPAD. Which runs stop moves
+  with changes that leave the figures in place, and the cause is not found (doc/failures.rst). The
+  column testbench integrates with the trapezoidal rule at a 0.4 ns largest step, with which CI's
+  runs and the crossings complete and one of the sixteen mismatch seeds still stops.
 
 Running it
 ----------

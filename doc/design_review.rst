@@ -145,10 +145,10 @@ drawn pixel tiles and the DAC with one-finger switches, both extracted.
      - The dummy gates leave the tile and are tied outside it, to the anode in a live tile and
        to vdd in the replica's; the replica's total anode load, route included, within 5 fF of
        a live anode's.
-     - stack extraction: a live anode carries 41.17 fF of wiring, the replica 34.32
-       fF plus 6.3 fF for an assumed 100 um route, 0.55 fF below; stack_match rows
-       (-1.09 to -1.13% at vex 1.0 V, +0.47 to +0.95% at 2.0 V) and dead_time_match (0.60 to 0.68%), on
-       the extracted tiles
+     - stack extraction: a live anode carries 37.34 fF of wiring, the replica 29.55
+       fF; with strap, route and the comparator's input wiring the replica's anode is
+       4.1 fF below a live anode's; stack_match rows and dead_time_match on the
+       extracted tiles (README)
    * - S3
      - A stack drawn as the only leaf can only be simulated whole, so the shortened column,
        pixel_match and the modes' short column would run on a bare pixel schematic.
@@ -232,3 +232,9 @@ drawn pixel tiles and the DAC with one-finger switches, both extracted.
      - The master diode's source reaches the top-metal strap at the replica's tile on a line
        of its own; the drop under a burst at code 127 is calculated from the drawn widths.
      - open: the 32-pixel column and its rails are not drawn yet
+   * - U1
+     - Typical, vex 2.0 V: a second avalanche 104 ns after the first is lost; the
+       flip-flop arms at 121 ns.
+     - breaks hits after the dead time
+     - M12 0.3/1.5 um behind a switch on hold
+     - rearm rows, every corner

@@ -273,8 +273,8 @@ sense_n trunk crosses the vex well over one of M39's anode stripes. Moving that 
 of M8's vex stripes, with the anode trunk moved onto one of its own stripes, raised the coupling
 to 5.1 fF and the anode's wiring from 41.2 to 43.5 fF, because the two trunks then ran side by
 side in Metal3 for 28 um. The first routing was kept. The coupling is the same in every tile and
-in the replica, and the sense inverter trips near 0.58 V, above both dead-time thresholds, so its
-kick lands on the pixel's and the replica's ramps alike.
+in the replica, so its kick lands on the pixel's and the replica's ramps alike. It is 4.7 fF with
+the sense pull-up and its switch of "Hit flip-flop armed after the dead time".
 
 Anode junction counted twice in the extracted tile
 --------------------------------------------------
@@ -545,3 +545,63 @@ every hit latch balanced, and each fell either way at the first step. In the CI 
 the other corners gave the two pixels within 0.01% of each other. A clear pulse in the first 5 ns
 now sets the latches as a column's clear leaves them, and the two pixels agree within 0.01% at
 every corner (-1.14 to -1.65% at vex 1.0 V, +0.44 to +0.82% at 2.0 V, doc/pixel_layout.rst).
+
+Hit flip-flop armed after the dead time
+---------------------------------------
+
+The hit flip-flop's master is set again only once sense has fallen after the frame's clear. With
+the sense pull-up M12 at 0.3/20 um, sense_n was charged by M12 alone on the recharge ramp while
+M11 was still in weak inversion, and the 4.1 fF between anode and sense_n pulled it back, so
+sense fell with the anode near 0.14 V at vex 2.0 V, below the 0.4 V that ends the dead time,
+although the static trip read on the pixel testbench's slow ramp was 0.587 V. The rearm testbench
+(a slice fired again 104 ns after its first avalanche, in the next frame, with a second slice
+for the re-arm time of a lone avalanche) showed it at every corner at 2.0 V: the master set
+121.1, 118.2 and 124.9 ns after the avalanche against dead times of 101.4, 101.0 and 101.6 ns
+(typical, slow_cold, fast_hot), and the second avalanche was lost. At the crossings it was lost
+at 2.0 V at ss_cold_high, ff_hot_low and ss_hot_low (armed 106.7, 134.5 and 137.0 ns) and at
+1.0 V at ff_hot_low (107.3 against 99.7 ns). The column testbench had missed it because it fires
+a pixel at most once a frame, near the frame's start, and checks hits at 1.0 V only, and the
+pixel testbench reads the trip on a slow ramp.
+
+What was tried, on the extracted tile at the three corners and the four crossings, vex 2.0 V,
+margin being the dead time less the re-arm time:
+
+* M12 at 0.3/5 um: -5.3 ns at ff_hot_low (second avalanche lost), -0.5 ns at fast_hot.
+* M12 at 0.3/2 um: +3.3 ns at ff_hot_low, the least, with the trip at 0.76 V at slow_cold.
+* M12 at 0.3/1.5 um, M11 at 10 um and M14 at 1 um, for a lower threshold after sense_n: +5.7 ns
+  at ff_hot_low and a trip of 0.58 to 0.77 V. M13 at 0.5 um gave 0.7 ns more but brought the
+  sense via within 0.21 um of the sense_n via in Metal3, and was not kept.
+* With M12 that strong a masked pixel's inverter, its anode at vex, drew 9 uA at vex 1.0 V
+  (typical), and the column's static power with all eight pixels masked rose from 186 to 409 uW,
+  over the 400 uW limit. A PMOS switch M42 on hold now cuts the pull-up while a pixel is masked or
+  the replica charged. Between M12 and sense_n it let the column at typical, vex 2.0 V, stop with
+  a time step too small at 1.477 us, as the replica's anode crossed the trip in the last bit's
+  ramp. The same deck ran through with the switch on the supply side of M12, which was kept, but
+  also with trapezoidal integration, without KLU, at a 0.4 ns largest step, at reltol 1e-4 or with
+  the replica's clear on vdd, so that stop does not single out either arrangement.
+
+With the switch on the supply side the column's six CI runs completed, but three of the sixteen
+mismatch seeds (vex 1.0 V seed 5 at 0.649 us, vex 2.0 V seeds 2 and 8 at 0.884 and 0.679 us) and
+the crossing ss_cold_high at vex 1.0 V (1.558 us) stopped the same way, each as the replica's
+anode, or the seven live anodes after the search, passed the sense trip. Each of those four decks
+ran past its stop at a 0.4 ns largest step and also with trapezoidal integration; with the bench
+SPAD's one-way diode at n=0.05, or without its 1 fF, the seed-5 deck still stopped, and with M42's
+gate on vss it ran through. The column testbench and the model's shortened column then took a
+0.4 ns largest step. With it, two other seeds (vex 1.0 V seed 2 at 0.839 us, vex 2.0 V seed 8 at
+1.077 us) and CI's run at typical, vex 1.0 V (1.862 us, as the seven live anodes crossed the trip
+after their unmask) stopped the same way. Each of those three decks ran past its stop with
+trapezoidal integration, and also with M42's gate on sink_off rather than hold; the run with
+gear and hold, kept as a control, stopped again. Every stop read here falls as anodes cross the
+sense trip, and M42's gate on a node other than hold let each deck through on which it was tried,
+but the tile's sink_off lies about 60 um from M42, across the switch row and the vex well, and
+that route was not drawn. The column testbench integrates with the trapezoidal rule at the 0.4 ns step; the model's
+shortened column keeps gear at 0.4 ns, with which its six runs completed.
+
+On the CI run of commit 35eff63 (extracted tile and DAC) the static trip is 0.578 to 0.762 V, the
+margin at vex 2.0 V is 13.5, 18.7 and 8.3 ns (typical, slow_cold, fast_hot) and at least 36.6 ns
+at 1.0 V, where the flip-flop is armed as the clear ends, and every second avalanche is latched.
+`make crossings` gives 4.98 ns or more at the four crossings (least at ff_hot_low, vex 2.0 V) and
+`make sweep` 16.8 ns or more at vex 1.5 V. The column's static power with all eight pixels
+masked is 170 and 243 uW at typical. The calibrated codes are 28 and 81 at typical, and the mean
+dead time 98.82 to 101.54 ns over the corners. The model now keeps one code fewer than the
+transistors at typical, vex 1.0 V (27 against 28, 2.37% against the row's 3%).

@@ -31,8 +31,8 @@ From the anode edge up, the tile holds:
 =================  =====================  =================================================
 y (um)             Band                   Devices
 =================  =====================  =================================================
-0 to 22.7          vdd well               M12, turned so that its 20 um channel runs along
-                                          the tile, M41 and M6, turned, and M9
+0 to 22.7          vdd well               M12 above its supply switch M42, both turned and
+                                          gated from the hold bar, M41 and M6, turned, and M9
 23.3 to 23.6       substrate tie (vss)
 24.1 to 34.1       switch row             M40, M11 and M7, gate contacts on top
 35.3 to 35.6       vex tie
@@ -80,8 +80,8 @@ Magic extracts every finger as a device of its own, so the tile's devices carry 
 its pitch allows. The fingers were cut in ``cells/pixel.sch`` with every W and L kept: M7 from 4
 to 2, M8 from 7 to 3, M39 from 4 to 2, M40 from 4 to 1, and M9, M10 and M11 from 2 to 1. M1 keeps
 two fingers as a copy of the DAC's master diode, and M6 and M41 keep two as copies of the
-comparator's input and kick-cancel devices. The extracted tile holds 48 devices, against the
-schematic's 41 and the 62 fingers before the cut (``signoff extract signoff/column.toml pixel``).
+comparator's input and kick-cancel devices. The extracted tile holds 49 devices, against the
+schematic's 42 and the 62 fingers before the cut (``signoff extract signoff/column.toml pixel``).
 
 Stack
 -----
@@ -135,28 +135,28 @@ substrate and to every other net:
 =========================  ===========  =======================================================
 Net                        Wiring (fF)  Largest couplings (fF)
 =========================  ===========  =======================================================
-anode0 to anode7, each     41.17        vdd 10.1, vex 9.4 to 10.0, vss 8.1, hold 4.1,
-                                        sense_n 4.1, hold_n 3.8
-anode_replica              34.32        vex 9.4, vss 7.2, vdd 5.4, sense_n 4.1, hold_n 3.8,
-                                        hold_replica 3.1
+anode0 to anode7, each     37.34        vex 9.4 to 9.9, vss 7.8, vdd 7.0, sense_n 4.7,
+                                        hold 3.9, hold_n 3.0
+anode_replica              29.55        vex 9.4, vss 6.9, sense_n 4.7, hold_n 3.0,
+                                        hold_replica 2.9, vdd 1.4
 bias, whole stack          9.20         vss 4.0, vdd 0.6, each tile's sink gate 0.14
-hold0 to hold7, each       24.20        vex 8.1, vdd 5.3, anode 4.1, vss 2.2
-hold_replica               24.20        vex 8.1, vdd 6.5, anode_replica 3.1, vss 2.2
+hold0 to hold7, each       24.46        vex 8.1, vdd 5.5, anode 3.9, vss 2.2
+hold_replica               24.46        vex 8.1, vdd 6.7, anode_replica 2.9, vss 2.2
 clear, whole stack         19.47        vss 5.2, vdd 4.7, each tile's nor output 0.29
 =========================  ===========  =======================================================
 
 A live anode's figure includes its dummy node and the bar that joins them. The anode's wiring is
 within the 50 fF allowed on an anode and the bias line's within the 150 fF allowed on the stack.
-Neighbouring anodes couple 0.45 to 0.58 fF, so a neighbour's avalanche at vex 2.0 V moves an
+Neighbouring anodes couple 0.45 to 0.48 fF, so a neighbour's avalanche at vex 2.0 V moves an
 anode by under 0.5 mV.
 
 The replica's anode needs a route to the comparator that a live anode does not have. In the
 column's floorplan (below) the comparator sits under the replica's anode strap, so the route is
 4 um of Metal3 (0.26 fF), and the comparator's own input wiring to its input pair and
 kick-cancel gates is taken as 5 fF, the wiring of the tile's dummy node that reaches the same four
-gate fingers. With the stack's strap and neighbours (1.84 fF) the replica's anode carries 41.4 fF
-of wiring against a live anode's 44.5 fF (41.17 fF in the tile and 3.37 fF of strap, bar and
-neighbours), 3.1 fF lighter, within the 5 fF allowed, so no live anode carries a stub.
+gate fingers. With the stack's strap and neighbours (1.84 fF) the replica's anode carries 36.7 fF
+of wiring against a live anode's 40.7 fF (37.34 fF in the tile and 3.37 fF of strap, bar and
+neighbours), 4.1 fF lighter, within the 5 fF allowed, so no live anode carries a stub.
 
 Column floorplan
 ----------------
@@ -250,15 +250,15 @@ with the same fingers:
 =================================  ================  ================  =============
 Figure                             vex 1.0 V         vex 2.0 V         Limit
 =================================  ================  ================  =============
-Sense inverter trip                0.587 V           0.587 V           0.3 to 0.8 V
+Sense inverter trip                0.671 V           0.671 V           0.3 to 0.8 V
 Avalanche latched                  1                 1                 1
 Hits after clear, masked, after    0                 0                 0
 unmask, after a dead-time clear
 Replica hold error                 -0.130%           -0.143%           +-0.2%
-Start error at release             -0.085%           -0.134%
-Dead time at the bench current     109.01 ns         105.71 ns
-Same, schematic                    106.97 ns         104.17 ns
-Kick into the bias line            6.0 fC            10.1 fC
+Start error at release             -0.097%           -0.161%
+Dead time at the bench current     107.71 ns         105.26 ns
+Same, schematic                    105.55 ns         103.81 ns
+Kick into the bias line            6.0 fC            10.0 fC
 =================================  ================  ================  =============
 
 The stack testbench (``benches/pixel_stack.spice``, rows ``stack_match_1v0`` and

@@ -56,49 +56,47 @@ column on transistors. doc/datasheet.rst is the reference manual for a user of t
 
 Each figure below names the testbench and corner that made it and says what it was simulated
 from. Unless a paragraph names another run, figures come from the CI run of `.ci/run` on a fresh
-clone of commit 3eb5308, which carries the column's wire loads from its floorplan and the listed
+clone of commit 35eff63, which carries the column's wire loads from its floorplan and the listed
 calibrated codes: every pixel and the replica are the extracted tile, the DAC is the extracted
 array, the comparator, ladder and level shifters are schematics with estimated wire loads, and
-the FSM runs through d_cosim. The CI run of the commit before it, 79b3618, gave the same column
-and DAC figures to the last printed digit; only its stack testbench lacked the clear pulse. Column
-figures come without mismatch (one run a corner and excess level), matching figures from 40
+the FSM runs through d_cosim. Column figures come without mismatch (one run a corner and excess level), matching figures from 40
 fixed-seed mismatch samples at typical. DAC figures come from signoff/dac.toml on the extracted
 array, the stack's from signoff/pixel_stack.toml on the extracted stack, and logic figures from
 the logic scripts.
 
 | Row | Limit | vex | typical | slow_cold | fast_hot | Testbench | From |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Mean pixel dead time after calibration | 95 to 105 ns | 1.0 V | 99.70 ns | 99.55 ns | 99.73 ns | column | extracted DAC and tiles |
-| | | 2.0 V | 100.94 ns | 100.90 ns | 101.03 ns | column | extracted DAC and tiles |
-| Calibrated code | | 1.0 V | 28 | 28 | 28 | column | extracted DAC and tiles |
-| | | 2.0 V | 82 | 82 | 82 | column | extracted DAC and tiles |
+| Mean pixel dead time after calibration | 95 to 105 ns | 1.0 V | 98.82 ns | 100.23 ns | 99.24 ns | column | extracted DAC and tiles |
+| | | 2.0 V | 101.52 ns | 101.41 ns | 101.54 ns | column | extracted DAC and tiles |
+| Calibrated code | | 1.0 V | 28 | 27 | 28 | column | extracted DAC and tiles |
+| | | 2.0 V | 81 | 81 | 81 | column | extracted DAC and tiles |
 | Calibration time after reset release | 3000 ns (stretch 2000) | both | 1459.1 ns | 1459.2 ns | 1459.1 ns | column | extracted DAC and tiles |
 | Latched hits from 20 avalanches | exactly 20 | 1.0 V | 20 | 20 | 20 | column | extracted DAC and tiles |
 | Hits from the masked pixel | 0 | 1.0 V | 0 | 0 | 0 | column | extracted DAC and tiles |
-| Static power, all eight pixels masked | 400 uW (typical) | 1.0 V | 186 uW | | | column | extracted DAC and tiles |
-| | | 2.0 V | 247 uW | | | column | extracted DAC and tiles |
-| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.53% | | | pixel_match | extracted DAC and tiles |
+| Static power, all eight pixels masked | 400 uW (typical) | 1.0 V | 170 uW | | | column | extracted DAC and tiles |
+| | | 2.0 V | 243 uW | | | column | extracted DAC and tiles |
+| Pixel dead-time sigma against the replica | 4% (stretch 2%) | 1.0 V | 1.75% | | | pixel_match | extracted DAC and tiles |
 | Comparator offset sigma at the tap | 10 mV | 1.0 V | 5.03 mV | | | comparator_offset | schematic |
 | | | 2.0 V | 4.35 mV | | | comparator_offset | schematic |
 | Recharge current at code 0 | 10 uA at most | | 9.48 uA | 9.43 uA | 9.52 uA | dac | extracted DAC |
 | Recharge current at code 127 | 50 uA at least | | 51.67 uA | 51.51 uA | 51.82 uA | dac | extracted DAC |
-| Model against transistors, calibrated dead time | 3% | 1.0 V | 0.09% | 0.15% | 0.48% | model | model, extracted DAC and tile |
-| | | 2.0 V | 0.29% | 0.71% | 0.04% | model | model, extracted DAC and tile |
+| Model against transistors, calibrated dead time | 3% | 1.0 V | 2.37% | 0.35% | 0.36% | model | model, extracted DAC and tile |
+| | | 2.0 V | 0.33% | 0.38% | 0.13% | model | model, extracted DAC and tile |
 | FSM testbench failures | 0 | | 0 | | | logic_bench | RTL |
 | Outputs unknown after reset | 0 | | 0 | | | logic_reset | RTL |
 | Setup slack, slow library, 5% derate | 0 ns or more | | 8.666 ns | | | logic_flow | routed FSM |
 | Hold slack, fast library, 5% derate | 0 ns or more | | 0.123 ns | | | logic_flow | routed FSM |
 | Routing and antenna violations | 0 | | 0 | | | logic_flow | routed FSM |
 
-Before mismatch the mean dead time lies within 99.55 to 101.03 ns at the three corners and both
+Before mismatch the mean dead time lies within 98.82 to 101.54 ns at the three corners and both
 excess levels. The static power row covers the analog column from its supplies in the column
 testbench (vdd, vdd_logic and vex, ladder and reference included). The calibration FSM is a
 digital model in ngspice, so its power comes from the flow instead: 79 uW at the typical
 library, 1.2 V, with the 50 MHz clock running and every input still (logic_flow, routed FSM,
-OpenSTA's report_power). The two add up to 265 uW at vex 1.0 V and 326 uW at 2.0 V.
+OpenSTA's report_power). The two add up to 249 uW at vex 1.0 V and 322 uW at 2.0 V.
 
 The column testbench calibrates with its live pixels unmasked, as a user leaves them, and vex
-then draws 17.95 to 18.96 uA during the search at vex 1.0 V and 36.26 to 38.11 uA at 2.0 V over
+then draws 17.77 to 18.78 uA during the search at vex 1.0 V and 35.96 to 37.80 uA at 2.0 V over
 the corners: the ladder, and the replica's anode charged to vex once a bit. Seven live sinks
 conducting at the calibrated current would add about 130 uA at vex 1.0 V.
 
@@ -106,20 +104,23 @@ The project's own rows:
 
 | Row | Limit | vex | typical | slow_cold | fast_hot | Testbench | From |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Burst frame, all seven live pixels within 1 ns, mean dead time | 95 to 105 ns | 1.0 V | 98.89 ns | 98.92 ns | 98.81 ns | column | extracted DAC and tiles |
-| Staggered frame, six pixels 15 ns apart, mean dead time | 95 to 105 ns | 1.0 V | 99.54 ns | 99.40 ns | 99.40 ns | column | extracted DAC and tiles |
-| Release-to-strobe skew, less five cycles | ±0.5 ns | 1.0 V | -0.037 ns | -0.033 ns | -0.042 ns | column | extracted DAC and tiles |
-| | | 2.0 V | 0.022 ns | 0.029 ns | 0.010 ns | column | extracted DAC and tiles |
+| Burst frame, all seven live pixels within 1 ns, mean dead time | 95 to 105 ns | 1.0 V | 97.86 ns | 99.47 ns | 98.21 ns | column | extracted DAC and tiles |
+| Staggered frame, six pixels 15 ns apart, mean dead time | 95 to 105 ns | 1.0 V | 98.69 ns | 100.03 ns | 98.98 ns | column | extracted DAC and tiles |
+| Release-to-strobe skew, less five cycles | ±0.5 ns | 1.0 V | -0.039 ns | -0.034 ns | -0.044 ns | column | extracted DAC and tiles |
+| | | 2.0 V | 0.038 ns | 0.048 ns | 0.028 ns | column | extracted DAC and tiles |
 | Typical code less the listed code (benches/codes.spice) | 0 | both | 0 | | | column | extracted DAC and tiles |
 | Hits from seven pixels unmasked mid-frame | 0 | both | 0 | 0 | 0 | column | extracted DAC and tiles |
-| Pixel against replica at the calibrated code, no mismatch | -0.25 to 1.2% | 2.0 V | 0.69% | 0.49% | 0.51% | pixel_match | extracted DAC and tiles |
-| Sense inverter trip | 0.3 to 0.8 V | 1.0 V | 0.587 V | 0.700 V | 0.472 V | pixel | extracted tile |
+| Pixel against replica at the calibrated code, no mismatch | -0.25 to 1.2% | 2.0 V | 0.73% | 0.69% | 0.82% | pixel_match | extracted DAC and tiles |
+| Sense inverter trip | 0.3 to 0.8 V | 1.0 V | 0.671 V | 0.762 V | 0.578 V | pixel | extracted tile |
+| Second avalanche 104 ns after the first, in the next frame, latched | 1 | both | 1 | 1 | 1 | rearm | extracted DAC and tiles |
+| Dead time less the time until the flip-flop is armed again | 0 ns or more | 1.0 V | 37.58 ns | 36.65 ns | 38.09 ns | rearm | extracted DAC and tiles |
+| | | 2.0 V | 13.52 ns | 18.65 ns | 8.31 ns | rearm | extracted DAC and tiles |
 | Replica hold error against vex, sink current flowing | ±0.2% | both | -0.12 to -0.18% over the corners | | | pixel | extracted tile |
 | DAC worst DNL, no mismatch | 0.5 LSB | | 0.008 LSB | | | dac_linearity | extracted DAC |
 | DAC smallest major-carry step, 40 samples | 0 LSB or more | | 0.32 LSB | | | dac_monotonic | extracted DAC |
 | DAC error 120 ns after the 64 to 96 step | ±0.5 LSB | | -0.10 LSB | -0.10 LSB | -0.10 LSB | dac | extracted DAC |
-| Model columns with the mean dead time in 95 to 105 ns | 99.7% at least (typical) | 1.0 V | 99.99% | 100.00% | 99.99% | model_yield, model | model |
-| | | 2.0 V | 100.00% | 100.00% | 100.00% | model_yield, model | model |
+| Model columns with the mean dead time in 95 to 105 ns | 99.7% at least (typical) | 1.0 V | 99.98% | 99.99% | 100.00% | model_yield, model | model |
+| | | 2.0 V | 100.00% | 99.95% | 100.00% | model_yield, model | model |
 | Stack: end pixel and pixel beside the replica against the replica | -1.9 to -0.6% | 1.0 V | -1.14% | -1.31% | -1.65% | pixel_stack | extracted stack |
 | | -0.25 to 1.2% | 2.0 V | +0.81 to +0.82% | +0.44% | +0.80 to +0.81% | pixel_stack | extracted stack |
 
@@ -142,16 +143,15 @@ cut the wiring of the summing and dump nodes to 22 and 14 fF from 50 and 36 fF, 
 DAC now leaves -0.19 LSB at 60 ns where its first drawing left -0.43 LSB (doc/dac_layout.rst).
 The replica ramps between 80 and 180 ns after each trial code's edge.
 
-The pixel tile is 5.3 um wide and 109.46 um high, 48 extracted devices. Each live anode carries
-41.2 fF of the tile's wiring and the replica's 34.3 fF (doc/pixel_layout.rst). The column's top
+The pixel tile is 5.3 um wide and 109.46 um high, 49 extracted devices. Each live anode carries
+37.3 fF of the tile's wiring and the replica's 29.6 fF (doc/pixel_layout.rst). The column's top
 level (netlist/column.spice) adds estimated wire loads between the blocks from a floorplan of the
 column beside the stack (doc/pixel_layout.rst, "Column floorplan"): 2.29 fF on the bias line,
 3.37 fF of the stack's anode strap on every live anode and 2.10 fF on the replica's, with the
 comparator's 5 fF input wiring, the release, strobe, clear and code lines, and 5 to 18 fF on
 each slice's hold and hit routes. The extraction counts about 50 fF of the anode's junction twice
-(doc/pixel_layout.rst), which the calibrated codes include. They are 28 and 82, against 29 and 84
-on the schematic pixel with its 100 fF estimated anode load, and pixel and replica carry the same
-extra load. pixel_match and the stack testbench run at these codes, which benches/codes.spice
+(doc/pixel_layout.rst), which the calibrated codes include. They are 28 and 81 at typical, and
+pixel and replica carry the same extra load. pixel_match and the stack testbench run at these codes, which benches/codes.spice
 lists in one place: the row listed_code holds the typical calibrated code of the column to it at
 both excess levels, so a change that moves the typical code fails CI until the file follows it.
 
@@ -172,28 +172,29 @@ comparators with their ladders). Figures from the CI run:
 
 | Corner | vex | Model code, dead time | Shortened column code, dead time | Error | Yield of the mean | Single pixels in 95 to 105 ns | Sigma of the mean |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typical | 1.0 V | 28, 99.93 ns | 28, 99.85 ns | 0.09% | 99.99% | 99.95% | 1.17% |
-| typical | 2.0 V | 82, 101.18 ns | 82, 100.89 ns | 0.29% | 100.00% | 99.95% | 0.80% |
-| slow_cold | 1.0 V | 28, 99.87 ns | 28, 99.73 ns | 0.15% | 100.00% | 99.91% | 1.19% |
-| slow_cold | 2.0 V | 81, 102.02 ns | 82, 101.30 ns | 0.71% | 100.00% | 99.84% | 0.86% |
-| fast_hot | 1.0 V | 28, 100.28 ns | 28, 99.79 ns | 0.48% | 99.99% | 99.97% | 1.19% |
-| fast_hot | 2.0 V | 82, 100.98 ns | 82, 100.94 ns | 0.04% | 100.00% | 99.99% | 0.76% |
+| typical | 1.0 V | 27, 101.20 ns | 28, 98.86 ns | 2.37% | 99.98% | 99.85% | 1.24% |
+| typical | 2.0 V | 81, 101.60 ns | 81, 101.27 ns | 0.33% | 100.00% | 99.79% | 0.86% |
+| slow_cold | 1.0 V | 27, 100.66 ns | 27, 100.31 ns | 0.35% | 99.99% | 99.73% | 1.28% |
+| slow_cold | 2.0 V | 81, 101.62 ns | 81, 101.23 ns | 0.38% | 99.95% | 99.35% | 0.93% |
+| fast_hot | 1.0 V | 28, 99.70 ns | 28, 99.34 ns | 0.36% | 100.00% | 99.95% | 1.23% |
+| fast_hot | 2.0 V | 81, 101.61 ns | 81, 101.75 ns | 0.13% | 100.00% | 99.95% | 0.81% |
 
 The yield is the share of 10,000 model columns, each with its own DAC legs, sinks, comparator
 offset and noise, whose mean dead time over the seven live pixels lies within 95 to 105 ns. The
 row model_yield holds it at typical (at least 99.7%) in its own bench, model_yield, which runs
 the block testbenches and the Monte Carlo without the shortened column. The mismatch runs gave
-a unit sigma of 1.9 to 2.3% for the DAC, a sink sigma of 0.77 to 0.92% (the larger of the two
+a unit sigma of 2.0 to 2.3% for the DAC, a sink sigma of 0.84 to 1.02% (the larger of the two
 codes) and a comparator offset sigma of 3.4 to 5.0 mV over the corners; the comparator's noise
 estimate is 0.40 to 0.50 mV rms. With 16 comparators the offset sigma carries its sampling
 scatter (4.27 and 3.87 mV at typical, against 5.03 and 4.35 mV from the 40 samples of
 comparator_offset).
 
-In this run the model's code equals the shortened column's at five of six points; at slow_cold,
-vex 2.0 V, the transistors keep one code more (82 against 81). `make sweep` at vex 1.5 V on the
-same testbenches gave equal codes at typical (55, 100.44 against 100.42 ns) and fast_hot (55,
-100.97 against 100.46 ns); its run at slow_cold stopped in the lone pixel's bench SPAD at 1.60 us
-(doc/failures.rst, "Steps that converge at no size") and gave no figure.
+In this run the model's code equals the shortened column's at five of six points; at typical,
+vex 1.0 V, the transistors keep one code more (28 against 27), an error of 2.37% against the
+row's 3%. `make sweep` at vex 1.5 V on the same testbenches gave equal codes at every corner (54
+at typical and slow_cold, 55 at fast_hot) with errors of 0.46, 0.53 and 0.23%. At vex 1.5 V and
+code 54 the rearm testbench latched every second avalanche, with margins of 27.4, 34.4 and 20.0 ns
+(typical, slow_cold, fast_hot) and 16.8 ns or more at the four crossings, least at ff_hot_low.
 
 The planted fault tests/faults/sink_quarter_area.patch draws the pixel sink at its W/L with a
 quarter of its gate area, in the schematic and the tile alike. The calibration takes up the
@@ -201,58 +202,80 @@ shift of its current, but its mismatch grows about threefold. In the CI run the 
 model_yield fell to 92.54% at vex 1.0 V and 91.82% at 2.0 V (typical), against the row's 99.7%,
 while the model's calibrated dead time stayed at 100.03 and 101.49 ns (codes 26 and 73).
 tests/faults/sense_pmos_short.patch draws the sense inverter's weak PMOS at 0.45 um rather than
-20 um, again in both, and the sense trip rose to 0.84 V at slow_cold against the row's 0.8 V.
+1.5 um, again in both, and the sense trip rose to 0.81 V at slow_cold against the row's 0.8 V.
 
 ### Column under mismatch, eight seeds
 
-`make seeds` ran the column testbench with mismatch seeds 1 to 8 at typical, four runs at once
+`make seeds` ran the column testbench with mismatch seeds 1 to 8 at typical, eight runs at once
 with one ngspice thread each (benches/seeds.toml, outside CI), on the testbenches of commit
-69c6ee9, which the final commit runs unchanged: the extracted DAC array and tiles, the
-floorplan's wire loads and the FSM through d_cosim. All sixteen runs completed, and every sample
-held 95 to 105 ns. Lone, burst and staggered are the mean dead times of those frames:
+35eff63: the extracted DAC array and tiles, the floorplan's wire loads, the FSM through d_cosim,
+and trapezoidal integration at a 0.4 ns largest step. Fifteen of the sixteen runs completed, and
+each of them held 95 to 105 ns. Seed 2 at vex 2.0 V stopped with a time step too small at 1.081
+us and gives no figure; it stays listed here as a miss. Lone, burst and staggered are the mean
+dead times of those frames:
 
 | Seed | vex 1.0 V code | lone | burst | staggered | vex 2.0 V code | lone |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 30 | 99.49 ns | 98.62 ns | 99.35 ns | 84 | 101.44 ns |
-| 2 | 28 | 100.10 ns | 99.27 ns | 100.15 ns | 82 | 101.38 ns |
-| 3 | 28 | 98.89 ns | 98.05 ns | 98.67 ns | 81 | 101.39 ns |
-| 4 | 30 | 100.13 ns | 99.32 ns | 99.96 ns | 85 | 101.69 ns |
-| 5 | 29 | 100.45 ns | 99.62 ns | 100.38 ns | 84 | 101.11 ns |
-| 6 | 28 | 100.48 ns | 99.63 ns | 99.99 ns | 82 | 101.37 ns |
-| 7 | 28 | 99.35 ns | 98.51 ns | 99.24 ns | 82 | 100.66 ns |
-| 8 | 29 | 99.96 ns | 99.15 ns | 99.85 ns | 83 | 101.71 ns |
-| mean, sigma of the lone mean | 28.75 | 99.86 ns, 0.56% | | | 82.9 | 101.34 ns, 0.33% |
+| 1 | 29 | 100.47 ns | 99.59 ns | 100.29 ns | 82 | 103.22 ns |
+| 2 | 26 | 103.07 ns | 102.12 ns | 102.87 ns | stopped | at 1.081 us |
+| 3 | 26 | 101.01 ns | 100.09 ns | 100.59 ns | 80 | 101.59 ns |
+| 4 | 30 | 98.92 ns | 98.08 ns | 98.56 ns | 85 | 101.05 ns |
+| 5 | 29 | 100.02 ns | 99.04 ns | 99.56 ns | 83 | 101.96 ns |
+| 6 | 28 | 99.53 ns | 98.66 ns | 99.19 ns | 81 | 101.95 ns |
+| 7 | 28 | 97.87 ns | 96.94 ns | 97.70 ns | 81 | 100.78 ns |
+| 8 | 28 | 101.10 ns | 100.08 ns | 100.96 ns | 82 | 102.46 ns |
+| mean, sigma of the lone mean | 28.0 | 100.25 ns, 1.57% | | | 82.0 (seven) | 101.86 ns, 0.82% |
 
-The spread of the eight means sits beside the model's sigma of the mean in the datasheet (1.17%
-at vex 1.0 V and 0.80% at 2.0 V, typical). In the design review's run of these seeds on the drawn tile,
-seed 8 stopped at about 10 ns at both excess levels with "time reversal" in the FSM's
-co-simulation and seed 1 at vex 1.0 V at 0.47 us with a time step too small at node iref; in a
-later run on the wire-loaded column seed 4 stopped at 0.47 us at node iref. The testbench's reset
-edge, its landing bridges and the bench SPAD's 10 Tohm switch came from those stops
-(doc/failures.rst).
+The spread of the means sits beside the model's sigma of the mean in the datasheet (1.24% at vex
+1.0 V and 0.86% at 2.0 V, typical). Earlier stops of these runs, with gear
+integration, are in doc/failures.rst, with the testbench's reset edge, landing bridges and the
+bench SPAD's 10 Tohm switch that came from them.
 
 The column on the pixel's schematic, run with a copy of signoff/include/column_cells.toml that
-leaves out the pixel's layout (typical, no mismatch, the same testbench), completed at both
+leaves out the pixel's layout (typical, no mismatch), was last run on the pixel before its sense
+pull-up was strengthened, with the column testbench at a 0.8 ns step and gear. It completed at both
 excess levels: codes 27 and 81, lone mean 99.56 and 100.55 ns, burst 98.79 ns and staggered
 99.40 ns at vex 1.0 V, skew -0.057 and 0.029 ns.
 
 ### Crossings
 
-`make crossings` ran the column, the dac and the comparator once at the crossings that the
-supply and temperature ranges allow, on the drawn column (benches/crossings.toml, outside CI,
-the same testbenches as the seeds). Every row held:
+`make crossings` ran the column, the dac, the comparator and the rearm testbench once at the
+crossings that the supply and temperature ranges allow, on the drawn column (benches/crossings.toml,
+outside CI, the testbenches of the final commit). Every row held:
 
 | Figure | vex | ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V | ff, 85 C, vdd 2.97 V, vdd_logic 1.08 V |
 | --- | --- | --- | --- |
-| Mean pixel dead time (code) | 1.0 V | 100.15 ns (28) | 99.49 ns (28) |
-| | 2.0 V | 100.89 ns (82) | 101.08 ns (82) |
-| Burst and staggered frame mean dead time | 1.0 V | 99.50 and 99.97 ns | 98.61 and 99.29 ns |
+| Mean pixel dead time (code) | 1.0 V | 98.55 ns (28) | 99.04 ns (28) |
+| | 2.0 V | 101.32 ns (81) | 101.43 ns (81) |
+| Burst and staggered frame mean dead time | 1.0 V | 97.80 and 98.43 ns | 98.11 and 98.75 ns |
 | Calibration time | both | 1459.2 ns | 1459.1 ns |
 | Latched hits, masked hits, unmask hits | 1.0 V | 20, 0, 0 | 20, 0, 0 |
-| Release-to-strobe skew | 1.0 / 2.0 V | -0.043 / 0.022 ns | -0.032 / 0.032 ns |
+| Release-to-strobe skew | 1.0 / 2.0 V | -0.044 / 0.031 ns | -0.034 / 0.050 ns |
 | Replica anode against vex before release | 1.0 / 2.0 V | -0.19 / -0.14% | -0.27 / -0.19% |
-| Static power, all eight pixels masked | 1.0 / 2.0 V | 215 / 272 uW | 163 / 225 uW |
+| Static power, all eight pixels masked | 1.0 / 2.0 V | 186 / 264 uW | 154 / 223 uW |
 | Recharge current at code 0 and 127 | | 9.446 and 51.610 uA | 9.506 and 51.725 uA |
+
+The rearm testbench fires one slice twice, 104 ns apart with the frame's clear 50 ns after the
+first avalanche, and reads the hit before the next clear; a second slice fires once and gives the
+time from its avalanche until its flip-flop's master is set again after the clear. It runs at the
+listed codes (28 and 81) at the four crossings of process with supply and temperature. Margin is
+the dead time less that re-arm time. At 1.0 V the re-arm time is that of the clear, which ends
+60 ns after the avalanche:
+
+| Crossing | vex | Dead time | Armed | Margin | Second avalanche |
+| --- | --- | --- | --- | --- | --- |
+| ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V | 1.0 V | 98.86 ns | 61.99 ns | 36.87 ns | latched |
+| | 2.0 V | 101.62 ns | 80.49 ns | 21.13 ns | latched |
+| ff, 85 C, vdd 2.97 V, vdd_logic 1.08 V | 1.0 V | 99.32 ns | 61.44 ns | 37.88 ns | latched |
+| | 2.0 V | 102.05 ns | 97.06 ns | 4.98 ns | latched |
+| ss, 85 C, vdd 2.97 V, vdd_logic 1.08 V | 1.0 V | 99.13 ns | 62.11 ns | 37.02 ns | latched |
+| | 2.0 V | 102.34 ns | 91.19 ns | 11.15 ns | latched |
+| ff, -40 C, vdd 3.63 V, vdd_logic 1.32 V | 1.0 V | 98.09 ns | 60.88 ns | 37.21 ns | latched |
+| | 2.0 V | 100.88 ns | 86.40 ns | 14.47 ns | latched |
+
+The sense trip falls with temperature and supply, and fast and hot with the low supply leaves the
+least margin. Before the sense pull-up was strengthened the second avalanche was lost at 2.0 V at
+the first three of these crossings (doc/failures.rst).
 
 The ladder and comparator ran with rppd at the opposite corner to the transistors, without
 mismatch (comparator_offset testbench):
@@ -267,10 +290,11 @@ The level_up testbench ran earlier at ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V wi
 
 ### Convergence in time step and tolerance
 
-The column testbench at typical, vex 1.0 V, ran once outside CI with reltol=1e-4 and once with
-a largest step of 0.08 ns, a tenth of CI's each, on the same testbenches as the seeds, with the
-settings that `make convergence` now holds (benches/convergence_reltol.toml and
-convergence_step.toml). Beside the same run with CI's settings:
+`make convergence` runs the column testbench at typical, vex 1.0 V, once with reltol=1e-4 and
+once with a largest step of 0.04 ns, a tenth of CI's each (benches/convergence_reltol.toml and
+convergence_step.toml). It has not been run on the current pixel. Its last run was on the pixel
+before the sense pull-up was strengthened, when CI's largest step was 0.8 ns and the step run
+took 0.08 ns, beside the same run with CI's settings of then:
 
 | Figure | CI (reltol 1e-3, 0.8 ns) | reltol 1e-4 | largest step 0.08 ns |
 | --- | --- | --- | --- |
