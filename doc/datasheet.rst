@@ -293,16 +293,16 @@ fast_hot (ff, 85 C, 3.63 V, 1.32 V, bcs). Min and max are taken over the corners
      - extracted DAC and tiles (column)
    * - Pixel against the replica in the stack, end pixel and pixel beside the replica
      - vex 1.0 V
-     - -1.65
-     - -1.14
-     - -1.14
+     - -1.23
+     - -1.23
+     - -1.09
      - %
      - extracted stack (pixel_stack)
    * -
      - vex 2.0 V
-     - 0.44
-     - 0.81
-     - 0.82
+     - 0.55
+     - 0.90
+     - 0.98
      - %
      - extracted stack (pixel_stack)
 

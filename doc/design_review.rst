@@ -180,9 +180,9 @@ drawn pixel tiles and the DAC with one-finger switches, both extracted.
        counts: one-finger DAC switches, no mask level shifters, fewer pixel fingers,
        pixel_match and comparator_offset trimmed to what their figures read, the DAC
        testbench's codes held 0.75 us.
-     - met on this machine: the CI run of commit 3eb5308, with the column's wire loads, took 86.0
-       CPU-minutes on two cores of the machine where commit 7b4acca took 84.9; the review's
-       machine took 211.9 for 7b4acca, so about 200 to 215 is expected there, not measured.
+     - met on this machine: the CI run of commit 35eff63 took 99.4 CPU-minutes on two cores
+       of the machine where commit 7b4acca took 84.9; the review's machine took 211.9 for
+       7b4acca, so about 250 would be expected there, over the limit, not measured.
    * - S6
      - A dark count of the replica during a ramp turns that decision into a keep; a false keep
        of bit 6 at vex 1.0 V ends the search at code 64 (about 62 ns).

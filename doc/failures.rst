@@ -604,4 +604,7 @@ at 1.0 V, where the flip-flop is armed as the clear ends, and every second avala
 `make sweep` 16.8 ns or more at vex 1.5 V. The column's static power with all eight pixels
 masked is 170 and 243 uW at typical. The calibrated codes are 28 and 81 at typical, and the mean
 dead time 98.82 to 101.54 ns over the corners. The model now keeps one code fewer than the
-transistors at typical, vex 1.0 V (27 against 28, 2.37% against the row's 3%).
+transistors at typical, vex 1.0 V (27 against 28, 2.37% against the row's 3%). The CI run took 99.4
+CPU-minutes on two cores, against 86.0 for commit 3eb5308 with the 0.8 ns step and gear, with
+make seeds and make sweep on the other cores for part of it; the column testbench's six runs took
+52.8 clock minutes against 35.7.

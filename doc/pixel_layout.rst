@@ -211,8 +211,8 @@ that the stack's top cell and end tiles give each net (the stack's extraction le
 1.48 fF on bias, 3.50 fF on clear_hv, 3.37 fF on each live anode, 1.84 fF on the replica's anode
 and 1.43 fF on each hold. Crossings count 0.04 fF each, and the lines' loads are lumped to vss.
 The release line carries 3.6 fF more than the strobe line, a skew estimated at a few ps from
-level_up's drive and not simulated apart; the column's skew row reads -0.042 to 0.029 ns over the
-corners with these loads (CI run of commit 3eb5308). pixel_match and the model's ramps testbench put the same estimates on the bias line and on
+level_up's drive and not simulated apart; the column's skew row reads -0.044 to 0.048 ns over the
+corners with these loads (CI run of commit 35eff63). pixel_match and the model's ramps testbench put the same estimates on the bias line and on
 the anodes, and the stack testbench the replica's route and the comparator's input wiring.
 
 Rails
@@ -264,25 +264,25 @@ Kick into the bias line            6.0 fC            10.0 fC
 The stack testbench (``benches/pixel_stack.spice``, rows ``stack_match_1v0`` and
 ``stack_match_2v0`` of ``signoff run signoff/pixel_stack.toml``) feeds bias from a copy of the
 pixel sink at the current of the typical calibrated codes that benches/codes.spice lists (codes 28
-and 82, 18.78 uA at vex 1.0 V and 36.72 uA at 2.0 V on the DAC's typical line), charges the
+and 81, 18.78 uA at vex 1.0 V and 36.39 uA at 2.0 V on the DAC's typical line), charges the
 replica for one cycle and then fires pixel 0 and pixel 3 in turn, with the six other live pixels
 unmasked and idle, as after a calibration. A clear pulse in the first 5 ns sets every hit latch,
 which the operating point leaves balanced. Dead times, and each pixel against the replica
-(extracted stack, no mismatch, CI run of commit 3eb5308):
+(extracted stack, no mismatch, CI run of commit 35eff63):
 
 =========  =====  =========  =====================  =====================
 Corner     vex    Replica    Pixel 0                Pixel 3
 =========  =====  =========  =====================  =====================
-typical    1.0 V  100.69 ns  99.54 ns, -1.143%      99.54 ns, -1.142%
-slow_cold  1.0 V  100.39 ns  99.08 ns, -1.306%      99.08 ns, -1.303%
-fast_hot   1.0 V  100.92 ns  99.25 ns, -1.654%      99.25 ns, -1.653%
-typical    2.0 V  100.45 ns  101.27 ns, +0.814%     101.28 ns, +0.821%
-slow_cold  2.0 V  100.39 ns  100.83 ns, +0.440%     100.83 ns, +0.440%
-fast_hot   2.0 V  100.54 ns  101.35 ns, +0.803%     101.35 ns, +0.806%
+typical    1.0 V  99.80 ns   98.57 ns, -1.233%      98.57 ns, -1.232%
+slow_cold  1.0 V  99.30 ns   98.22 ns, -1.090%      98.22 ns, -1.089%
+fast_hot   1.0 V  100.39 ns  99.16 ns, -1.220%      99.16 ns, -1.221%
+typical    2.0 V  100.77 ns  101.67 ns, +0.896%     101.67 ns, +0.897%
+slow_cold  2.0 V  100.62 ns  101.20 ns, +0.576%     101.18 ns, +0.552%
+fast_hot   2.0 V  100.94 ns  101.93 ns, +0.978%     101.93 ns, +0.980%
 =========  =====  =========  =====================  =====================
 
 Without the clear pulse (CI run of commit 79b3618) the two pixels read +0.885 and +0.574% at
-fast_hot, vex 2.0 V, and -1.69% at fast_hot, vex 1.0 V; the pulse brings them within 0.01% of
+fast_hot, vex 2.0 V, and -1.69% at fast_hot, vex 1.0 V; with the pulse they lie within 0.03% of
 each other at every corner.
 
 The rows hold -1.9 to -0.6% at vex 1.0 V, where the pixel starts from the quenched level below

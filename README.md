@@ -121,20 +121,20 @@ The project's own rows:
 | DAC error 120 ns after the 64 to 96 step | ±0.5 LSB | | -0.10 LSB | -0.10 LSB | -0.10 LSB | dac | extracted DAC |
 | Model columns with the mean dead time in 95 to 105 ns | 99.7% at least (typical) | 1.0 V | 99.98% | 99.99% | 100.00% | model_yield, model | model |
 | | | 2.0 V | 100.00% | 99.95% | 100.00% | model_yield, model | model |
-| Stack: end pixel and pixel beside the replica against the replica | -1.9 to -0.6% | 1.0 V | -1.14% | -1.31% | -1.65% | pixel_stack | extracted stack |
-| | -0.25 to 1.2% | 2.0 V | +0.81 to +0.82% | +0.44% | +0.80 to +0.81% | pixel_stack | extracted stack |
+| Stack: end pixel and pixel beside the replica against the replica | -1.9 to -0.6% | 1.0 V | -1.23% | -1.09% | -1.22% | pixel_stack | extracted stack |
+| | -0.25 to 1.2% | 2.0 V | +0.90% | +0.55 to +0.58% | +0.98% | pixel_stack | extracted stack |
 
 The release-to-strobe skew was 0.40 to 0.46 ns over the corners in the run before the column
 carried its 0.8 ns largest step, and bit 5's strobe came late because the step passed over its
 clock edge (doc/failures.rst); with that step every bit reads within 0.05 ns. The replica anode
 1 ns before release, printed by the column testbench, is 0.23% below vex at 1.0 V and 0.17% below
-at 2.0 V (typical). At vex 1.0 V the pixel's dead time lies 1.1 to 1.7% below the replica's at
+at 2.0 V (typical). At vex 1.0 V the pixel's dead time lies 1.1 to 1.2% below the replica's at
 the same bias (the stack rows), because the pixel starts from the quenched level 24 mV below vex.
 The DAC without mismatch has an INL of 0.18 LSB (dac_linearity, typical, extracted).
 
 Before its clear pulse the stack testbench left the two pixels' hit latches balanced at the
 operating point, and at fast_hot, vex 2.0 V, the two pixels read +0.89 and +0.57% in the CI run
-of commit 79b3618; they now read within 0.01% of each other at every corner
+of commit 79b3618; they now read within 0.03% of each other at every corner
 (doc/failures.rst). The rows held in both runs.
 
 The dac testbench leaves -0.10 LSB 120 ns after the 64 to 96 step at every corner (extracted),
@@ -199,8 +199,8 @@ code 54 the rearm testbench latched every second avalanche, with margins of 27.4
 The planted fault tests/faults/sink_quarter_area.patch draws the pixel sink at its W/L with a
 quarter of its gate area, in the schematic and the tile alike. The calibration takes up the
 shift of its current, but its mismatch grows about threefold. In the CI run the fault's
-model_yield fell to 92.54% at vex 1.0 V and 91.82% at 2.0 V (typical), against the row's 99.7%,
-while the model's calibrated dead time stayed at 100.03 and 101.49 ns (codes 26 and 73).
+model_yield fell to 94.38% at vex 1.0 V and 92.03% at 2.0 V (typical), against the row's 99.7%,
+while the model's calibrated dead time stayed at 100.64 and 101.97 ns (codes 25 and 72).
 tests/faults/sense_pmos_short.patch draws the sense inverter's weak PMOS at 0.45 um rather than
 1.5 um, again in both, and the sense trip rose to 0.81 V at slow_cold against the row's 0.8 V.
 
@@ -380,31 +380,32 @@ folders).
 
 ## Run time
 
-The CI run of `.ci/run` on a fresh clone of commit 3eb5308 with an empty HOME, held to two cores
-of this machine (taskset), took 86.0 CPU-minutes (5,117 s user and 43 s system, read with GNU
-time) and 44.2 minutes, against the 150 CPU-minutes set for it and the 120 aimed at; the same
-run of commit 79b3618, with the same figures, took 81.5 CPU-minutes and 41.9 minutes. The same
-measurement on a fresh clone of commit 7b4acca, the commit before the wire loads, took 84.9
-CPU-minutes (5,050 s and 44 s) and 44 minutes here. The design review's machine measured 211.9
-CPU-minutes (two cores) and 229.5 (eight cores) for that same commit 7b4acca, 2.5 to 2.7 times
-this machine's figure, so the figure depends on the machine more than on any saving made since.
-The limit is met as measured here; by that ratio the same run would take about 200 to 215
-CPU-minutes on the review's machine, which was not measured. Split by testbench for the run of commit 3eb5308, from the run folders' file times
-(`run-times`, clock minutes of each run while two shared the cores):
+The CI run of `.ci/run` on a fresh clone of commit 35eff63 with an empty HOME, held to two cores
+of this machine (taskset), took 99.4 CPU-minutes (5,916 s user and 48 s system, read with GNU
+time) and 57.6 minutes, against the 150 CPU-minutes set for it and the 120 aimed at. For part
+of the run make seeds and make sweep held the machine's other six cores, so the figure may read
+high. The column testbench now takes a 0.4 ns largest step with trapezoidal integration,
+where the CI run of commit 3eb5308 took 86.0 CPU-minutes (5,117 s and 43 s) and 44.2 minutes
+with a 0.8 ns step and gear. The design review's machine measured 211.9 CPU-minutes (two cores)
+for commit 7b4acca, which took 84.9 here, 2.5 times this machine's figure; by that ratio this run
+would take about 250 CPU-minutes there, over the limit, which was not measured. Split by testbench, from the run folders' file times (`run-times`, clock minutes of each run
+while two shared the cores):
 
 | Configuration and testbench | Runs | Minutes | Per run |
 | --- | --- | --- | --- |
-| column: column | 6 | 35.7 | 5.94 |
-| column: model | 6 | 20.1 | 3.35 |
-| column: pixel_match | 43 | 8.4 | 0.19 |
-| column: comparator_offset | 80 | 7.5 | 0.09 |
-| dac: dac | 3 | 2.5 | 0.82 |
-| column: model_yield | 2 | 2.4 | 1.22 |
-| dac: dac_monotonic | 40 | 1.9 | 0.05 |
-| column: pixel | 6 | 1.3 | 0.22 |
-| pixel_stack: pixel_stack | 6 | 1.3 | 0.21 |
-| column: logic_flow | 1 | 0.9 | 0.89 |
-| dac: dac_linearity | 1 | 0.6 | 0.62 |
+| column: column | 6 | 52.8 | 8.81 |
+| column: model | 6 | 22.7 | 3.79 |
+| column: pixel_match | 43 | 10.5 | 0.24 |
+| column: comparator_offset | 80 | 8.0 | 0.10 |
+| column: model_yield | 2 | 2.9 | 1.43 |
+| dac: dac | 3 | 2.8 | 0.95 |
+| dac: dac_monotonic | 40 | 2.1 | 0.05 |
+| pixel_stack: pixel_stack | 6 | 1.4 | 0.23 |
+| column: pixel | 6 | 1.4 | 0.23 |
+| column: logic_flow | 1 | 1.0 | 0.95 |
+| column: rearm | 6 | 0.9 | 0.14 |
+| dac: dac_linearity | 1 | 0.8 | 0.83 |
+| all | 202 | 107.3 | |
 
 The column configuration's three planted faults took 143 s on the clock. The model testbench
 prints its own CPU time: 56 to 98 s for the block testbenches and 118 to 130 s for the shortened
