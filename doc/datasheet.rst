@@ -415,7 +415,8 @@ Limitations
   small as anodes crossed the sense trip, and at -40 C in a dark bench SPAD. Which runs stop moves
   with changes that leave the figures in place, and the cause is not found (doc/failures.rst). The
   column testbench integrates with the trapezoidal rule at a 0.4 ns largest step, with which CI's
-  runs and the crossings complete and one of the sixteen mismatch seeds still stops.
+  runs complete and one of the sixteen mismatch seeds still stops. The crossings completed with
+  gear at that step and were not run with the trapezoidal rule.
 
 Running it
 ----------

@@ -241,7 +241,8 @@ excess levels: codes 27 and 81, lone mean 99.56 and 100.55 ns, burst 98.79 ns an
 
 `make crossings` ran the column, the dac, the comparator and the rearm testbench once at the
 crossings that the supply and temperature ranges allow, on the drawn column (benches/crossings.toml,
-outside CI, the testbenches of the final commit). Every row held:
+outside CI), on commit d6dcd55, whose column testbench took the 0.4 ns step with gear; its
+trapezoidal integration since was not run at the crossings. Every row held:
 
 | Figure | vex | ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V | ff, 85 C, vdd 2.97 V, vdd_logic 1.08 V |
 | --- | --- | --- | --- |
