@@ -100,7 +100,7 @@ C {lab_pin.sym} 20 490 0 1 {name=l49 lab=sense_n}
 C {lab_pin.sym} -20 520 0 1 {name=l50 lab=anode}
 C {lab_pin.sym} 20 550 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l52 lab=vss}
-T {strong n against a weak p: trip 0.58 to 0.77 V} -40 570 0 0 0.15 0.15 {}
+T {strong n against a weak p: trip 0.58 to 0.76 V} -40 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 520 0 0 {name=M12 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 490 0 1 {name=l53 lab=pull_up}
 C {lab_pin.sym} 240 520 0 1 {name=l54 lab=anode}

@@ -31,8 +31,8 @@ From the anode edge up, the tile holds:
 =================  =====================  =================================================
 y (um)             Band                   Devices
 =================  =====================  =================================================
-0 to 22.7          vdd well               M12 above its supply switch M42, both turned and
-                                          gated from the hold bar, M41 and M6, turned, and M9
+0 to 22.7          vdd well               M12 above its supply switch M42 (gate on the hold
+                                          bar), both turned, M41 and M6, turned, and M9
 23.3 to 23.6       substrate tie (vss)
 24.1 to 34.1       switch row             M40, M11 and M7, gate contacts on top
 35.3 to 35.6       vex tie

@@ -137,7 +137,7 @@ fet M41 sg13_hv_pmos 2 2 2 r 3.86 [expr {$yb + 2.53}]
 fet M6 sg13_hv_pmos 2 2 2 r 3.86 [expr {$yb + 20.68 - 2.53}]
 reach M9 0 0.92
 R m1 1.79 0.92 1.95 [top M42 1]
-# M41's stripes to vdd below and to a well tap beside M12, which keeps its far end within reach of a tie;
+# M41's stripes to vdd below and to a well tap in the middle of the well, which keeps its far end within reach of a tie;
 # M6's stripes to vss above
 ntap 2.835 10.7 4.6 11.2
 R m1 2.835 0.92 3.095 10.7
