@@ -389,7 +389,10 @@ high. The column testbench now takes a 0.4 ns largest step with trapezoidal inte
 where the CI run of commit 3eb5308 took 86.0 CPU-minutes (5,117 s and 43 s) and 44.2 minutes
 with a 0.8 ns step and gear. The design review's machine measured 211.9 CPU-minutes (two cores)
 for commit 7b4acca, which took 84.9 here, 2.5 times this machine's figure; by that ratio this run
-would take about 250 CPU-minutes there, over the limit, which was not measured. Split by testbench, from the run folders' file times (`run-times`, clock minutes of each run
+would take about 250 CPU-minutes there, over the limit, which was not measured. The CI run of commit
+c311ada, which changes only comments, a test bug's context and documents since 35eff63, ran alone
+on all eight cores and took 113.5 CPU-minutes (6,755 s user and 53 s system) and 17.4 minutes,
+with the same column figures. Split by testbench, from the run folders' file times (`run-times`, clock minutes of each run
 while two shared the cores):
 
 | Configuration and testbench | Runs | Minutes | Per run |
