@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells rtl layout plots sweep test signoff crossings seeds convergence clean
+.PHONY: all cells rtl layout plots sweep test signoff crossings seeds convergence startup clean
 
 all: cells rtl layout
 
@@ -103,3 +103,8 @@ crossings: all
 # the column under eight fixed mismatch seeds at typical, both excess levels; the README keeps every sample
 seeds: all
 	signoff sim benches/seeds.toml column --corner typical -j 8 --out build/seeds
+
+# the column from zero supplies and iref at the three corners, rst_n released 3 us after the ramp,
+# once outside CI; the README keeps the figures
+startup: all
+	signoff sim benches/startup.toml startup -j 6 --out build/startup
