@@ -56,7 +56,7 @@ vex                              supply     1.0 to 2.0 V  excess bias for the ma
 iref                             input      2.5 uA        reference current into the DAC
 anode0 to anode7, anode_replica  analog     0 to vex      SPAD anodes, cathodes at breakdown plus vex
 clk                              input      1.2 V         50 MHz clock
-rst_n                            input      1.2 V         reset, active low, calibration starts at its release
+rst_n                            input      1.2 V         reset, active low, low for at least 3 us after power-up; calibration starts at its release
 clear                            input      1.2 V         clears the hit flip-flops at the end of a frame
 mask0 to mask7                   input      1.2 V         1 masks a pixel and switches its sink off
 hit0 to hit7                     output     1.2 V         latched hits
@@ -87,6 +87,15 @@ off while the search runs (hold = mask or busy), and a pixel's hit flip-flop is 
 is held. The calibration takes 1459.1 to 1459.2 ns after the release of
 rst_n at every corner (column testbench, extracted DAC). Calibration runs once per reset, so a
 change of vex or temperature calls for a reset.
+
+Hold rst_n low for at least 3 us after vdd, vdd_logic and iref have reached their levels. The
+DAC's reference node and its cascode gate line are charged by iref alone, and a search released
+sooner ends at a wrong code while done is asserted. With the supplies and iref ramped from zero
+in 20 ns, the recharge bias line comes within 1 mV of its level 1.77 to 1.98 us after the ramp
+(fast_hot to slow_cold). Released 3 us after the ramp, the search ends at the code reached from
+the operating point at every corner and both excess levels; released 0.4 us after it, it ended
+at code 96 at typical, vex 1.0 V, with a dead time of 46.7 ns (startup testbench on commit
+db847ef, extracted DAC and tiles; the 3 us runs are those of ``make startup``).
 
 Electrical characteristics
 --------------------------

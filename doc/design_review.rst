@@ -238,3 +238,8 @@ drawn pixel tiles and the DAC with one-finger switches, both extracted.
      - breaks hits after the dead time
      - M12 0.3/1.5 um behind a switch on hold
      - rearm rows, every corner
+   * - U2
+     - Typical, vex 1.0 V, rst_n released 400 ns after power-up: code 96, dead time 46.7 ns.
+     - breaks the main figure after power-up
+     - rst_n held low 3 us after power-up, stated in datasheet and README
+     - startup rows, make startup

@@ -608,3 +608,35 @@ transistors at typical, vex 1.0 V (27 against 28, 2.37% against the row's 3%). T
 CPU-minutes on two cores, against 86.0 for commit 3eb5308 with the 0.8 ns step and gear, with
 make seeds and make sweep on the other cores for part of it; the column testbench's six runs took
 52.8 clock minutes against 35.7.
+
+Calibration released before the DAC has settled
+-----------------------------------------------
+
+Run from zero at typical, vex 1.0 V, the column ended its search at a wrong code: in the startup
+testbench vdd, vdd_logic, vex, the cathodes and iref ramp together from 0 in 20 ns, the
+transient starts with no operating point, and with rst_n released 400 ns after the ramp the
+search ended at code 96, where the column testbench, which starts from the operating point,
+reaches 28. done rose, and the two pixels fired after it gave a mean dead time of 46.70 ns. No
+document gave the time that rst_n must stay low after power-up, and no testbench released rst_n
+before the DAC had settled.
+
+The DAC's reference node and its cascode gate line are charged by iref alone, the cascode line
+through a copy of it. In the startup testbench (make startup on commit db847ef, extracted DAC and tiles; the 90% times
+read from its waveforms) the recharge bias line stays low until the cascode line has risen,
+reaches 90% of its level 0.80 to 1.04 us after the ramp, and is within 1 mV of its level 1.77 to 1.98 us after it (fast_hot to slow_cold); the
+reference node overshoots by up to 2.38% on the way. The search strobes bit 6 240 ns after the
+release and never revisits a bit, so a search released early keeps its high bits on a
+current still too small and ends high: codes 96, 112 and 64 after 0.4 us at typical, slow_cold
+and fast_hot. Released during the overshoot at typical (0.8 and 1.0 us) it ended one code low,
+at 27; from 1.5 us on it ended at 28.
+
+No circuit was changed. The datasheet and the README's Ports table state that rst_n must stay
+low for at least 3 us after vdd, vdd_logic and iref have reached their levels, and `make
+startup` runs the startup testbench at the three corners with that wait, outside CI, holding
+the code to the one from the operating point: it was equal at every corner and both excess
+levels. The startup testbench integrates with the trapezoidal rule at a 0.2 ns largest step,
+because at 0.4 ns with that rule slow_cold, vex 1.0 V, stopped with a time step too small at
+4.544 us as the seven live anodes crossed the sense trip after done, and with gear at 0.4 ns
+typical, vex 2.0 V, stopped at 1.205 us as the replica's anode, lifted by the cathode ramp, fell
+through the trip during the wait. At 0.2 ns its run with a 0.6 us wait at typical still stopped,
+243 ns after the release.

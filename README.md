@@ -289,6 +289,60 @@ mismatch (comparator_offset testbench):
 The level_up testbench ran earlier at ss, -40 C, vdd 3.63 V, vdd_logic 1.08 V with 40 samples
 (weakest pull-down against keeper 5.49), and level_up has not changed since.
 
+### Start-up
+
+`make startup` runs the column from zero, once outside CI (benches/startup.toml and
+benches/startup.spice): vdd, vdd_logic, vex, the SPAD cathodes and iref ramp together from 0 in
+20 ns, the transient starts with no operating point, rst_n is held low by its driver and
+released 3 us after the ramp, and pixels 0 and 1 fire one lone frame each after done. The row
+startup_code holds the calibrated code to the one that the column testbench reaches from the
+operating point (the CI run above), startup_dead_time holds the two pixels' mean to 95 to
+105 ns. Run on commit db847ef with the extracted DAC and tiles, the other cells from their
+schematics and the FSM through d_cosim; both rows held at every corner and excess level:
+
+| Figure | vex | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| Code (from the operating point) | 1.0 V | 28 (28) | 27 (27) | 28 (28) |
+| | 2.0 V | 81 (81) | 81 (81) | 81 (81) |
+| Mean dead time of pixels 0 and 1 | 1.0 V | 98.74 ns | 100.25 ns | 99.24 ns |
+| | 2.0 V | 101.50 ns | 101.46 ns | 101.41 ns |
+| Calibration time after the release | both | 1459.3 ns | 1459.3 ns | 1459.3 ns |
+| Last time outside 1% of its level at the release: reference node iref | both | 1.46 us | 1.58 us | 1.28 us |
+| Last time outside 1 mV of its level at the release: recharge bias line (code 0) | both | 1.88 us | 1.98 us | 1.77 us |
+
+Times are from the end of the ramp. The bias line stays low until the DAC's cascode gate line,
+charged through a copy of iref, has risen; it reaches 90% of its level 0.80 to 1.04 us after the
+ramp. The reference node then overshoots its level by 1.10 to 2.38%, most at slow_cold, 1.09 to
+1.18 us after the ramp. At slow_cold the cascode gate line was still rising 1.6 us after the ramp
+(read from the waveforms of a run of the same deck to 1.6 us that saved it). The post's release
+skew and replica start figures also print; at slow_cold they read a high level of charge_hv
+during the supply ramp, and no row reads them.
+
+The same testbench on the same commit with shorter waits (`--at wait=`), vex 1.0 V, gave the calibrated code and the
+mean dead time of pixels 0 and 1:
+
+| Wait after the ramp | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| 0.4 us | 96, 46.70 ns | 112, 41.30 ns | 64, 61.99 ns |
+| 0.6 us | stopped at 0.874 us, time step too small | 96, 46.21 ns | 64, 62.01 ns |
+| 0.8 us | 27, 100.49 ns | 64, 61.20 ns | 28, 99.23 ns |
+| 1.0 us | 27, 100.49 ns | 27, 100.25 ns | 28, 99.24 ns |
+| 1.5 us | 28, 98.74 ns | 27, 100.25 ns | |
+| 2.0 us | 28, 98.73 ns | | |
+| 3.0 us | 28, 98.74 ns | 27, 100.25 ns | 28, 99.24 ns |
+
+An empty cell was not run. The stop at typical, 0.6 us, came 243 ns after the release, in the
+first bit's replica ramp.
+
+A search released while the bias line is still low keeps its high bits on a current that is too
+small and ends high (dead times of 41 to 62 ns); released while the reference overshoots (typical, 0.8
+and 1.0 us), it ended one code low. Typical, which the column testbench puts near a code boundary (the model
+keeps 27 there), needs the longest wait, between 1.0 and 1.5 us. The datasheet's 3 us is twice
+that and 1.0 us longer than the bias line's settling at slow_cold. Each run of make startup took
+11.1 to 11.8 clock minutes on one core (file times of its run folders, six runs beside two
+others on this machine's eight cores), 68.0 in all, more than CI's budget leaves, so it stays
+outside CI.
+
 ### Convergence in time step and tolerance
 
 `make convergence` runs the column testbench at typical, vex 1.0 V, once with reltol=1e-4 and
@@ -322,7 +376,7 @@ moves most.
 | iref | input | 2.5 µA | reference current into the DAC |
 | anode0 to anode7, anode_replica | analog | 0 to vex | SPAD anodes; the cathodes sit at breakdown plus vex |
 | clk | input | 1.2 V | 50 MHz clock |
-| rst_n | input | 1.2 V | column reset, active low; calibration starts at its release |
+| rst_n | input | 1.2 V | column reset, active low; calibration starts at its release. Hold rst_n low for at least 3 us after vdd, vdd_logic and iref have reached their levels: the DAC's reference node and its cascode gate line are charged by iref alone, and a search released sooner ends at a wrong code while done is asserted |
 | clear | input | 1.2 V | clears the hit flip-flops at the end of each frame |
 | mask0 to mask7 | input | 1.2 V | 1 masks a pixel and switches its sink off |
 | hit0 to hit7 | output | 1.2 V | latched hits |
@@ -374,8 +428,9 @@ the yield and the count loss:
 `make layout` draws the dac, the pixel tile and the stack into build/layout/. `make crossings` runs the column, the
 dac and the comparator once at the supply, temperature and rppd crossings (benches/crossings.toml),
 `make seeds` the column with eight mismatch seeds (benches/seeds.toml), `make convergence` the
-column at a tenth of CI's reltol and of its largest step, and `make sweep` the model testbench at
-vex 1.5 V, all outside CI. `make plots` installs matplotlib from PyPI and redraws
+column at a tenth of CI's reltol and of its largest step, `make startup` the column from zero
+supplies at the three corners with rst_n released 3 us after the ramp (benches/startup.toml), and
+`make sweep` the model testbench at vex 1.5 V, all outside CI. `make plots` installs matplotlib from PyPI and redraws
 doc/plots from the runs of `make test` and `make sweep` (PLOT_RUNS and PLOT_SWEEP name other run
 folders).
 
