@@ -30,7 +30,9 @@ iref vdd iref pwl(0 0 {ramp} 2.5u)
 vcathode cathode 0 pwl(0 0 {ramp} {vex})
 
 * clock from the first cycle; rst_n held low by its driver from time zero. The FSM's outputs are
-* unknown until the first rising edge, at 10 ns, samples the low rst_n and resets it.
+* unknown until the first rising edge, at 10 ns, samples the low rst_n and resets it. The column's
+* bridges from the FSM drive their levels from fixed values, not from the ramping vdd_logic, so
+* during the 20 ns ramp the FSM's side is ideal; the kit buffers after them follow the supply.
 vclk clk_source 0 pulse(0 {vdd_logic} 10n 0.1n 0.1n 9.9n 20n)
 rclk clk_source clk 200
 vreset reset_source 0 pwl(0 0 {release-0.2n} 0 {release} {vdd_logic})

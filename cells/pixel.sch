@@ -106,7 +106,7 @@ C {lab_pin.sym} 280 490 0 1 {name=l53 lab=pull_up}
 C {lab_pin.sym} 240 520 0 1 {name=l54 lab=anode}
 C {lab_pin.sym} 280 550 0 1 {name=l55 lab=sense_n}
 C {lab_pin.sym} 280 520 0 1 {name=l56 lab=vdd}
-T {weak p: sense falls within 5 ns of the trip on the recharge ramp} 220 570 0 0 0.15 0.15 {}
+T {weak p: sense_n rises through vdd/2 4.3 to 6.4 ns after the anode falls through the trip (pixel testbench, extracted tile)} 220 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 520 0 0 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 490 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 500 520 0 1 {name=l58 lab=sense_n}

@@ -91,8 +91,8 @@ change of vex or temperature calls for a reset.
 Hold rst_n low for at least 3 us after vdd, vdd_logic and iref have reached their levels. The
 DAC's reference node and its cascode gate line are charged by iref alone, and a search released
 sooner ends at a wrong code while done is asserted. With the supplies and iref ramped from zero
-in 20 ns, the recharge bias line comes within 1 mV of its level 1.77 to 1.98 us after the ramp
-(fast_hot to slow_cold). Released 3 us after the ramp, the search ends at the code reached from
+in 20 ns, the recharge bias line (at code 0, in reset) comes within 1 mV of its level 1.77 to
+1.98 us after the ramp (fast_hot to slow_cold). Released 3 us after the ramp, the search ends at the code reached from
 the operating point at every corner and both excess levels; released 0.4 us after it, it ended
 at code 96 at typical, vex 1.0 V, with a dead time of 46.7 ns (startup testbench on commit
 db847ef, extracted DAC and tiles; the 3 us runs are those of ``make startup``).

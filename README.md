@@ -426,7 +426,7 @@ the yield and the count loss:
     signoff sim signoff/column.toml model --corner typical --at vex=1.0 --samples 0
 
 `make layout` draws the dac, the pixel tile and the stack into build/layout/. `make crossings` runs the column, the
-dac and the comparator once at the supply, temperature and rppd crossings (benches/crossings.toml),
+dac, the comparator and the rearm testbench once at the supply, temperature and rppd crossings (benches/crossings.toml),
 `make seeds` the column with eight mismatch seeds (benches/seeds.toml), `make convergence` the
 column at a tenth of CI's reltol and of its largest step, `make startup` the column from zero
 supplies at the three corners with rst_n released 3 us after the ramp (benches/startup.toml), and
@@ -447,7 +447,10 @@ for commit 7b4acca, which took 84.9 here, 2.5 times this machine's figure; by th
 would take about 250 CPU-minutes there, over the limit, which was not measured. The CI run of commit
 c311ada, which changes only comments, a test bug's context and documents since 35eff63, ran alone
 on all eight cores and took 113.5 CPU-minutes (6,755 s user and 53 s system) and 17.4 minutes,
-with the same column figures. Split by testbench, from the run folders' file times (`run-times`, clock minutes of each run
+with the same column figures. The CI run of commit a06e530, which adds only the startup
+testbench outside CI and documents, held to two cores (taskset) with the machine otherwise idle,
+took 96.0 CPU-minutes (5,716 s user and 47 s system) and 49.5 minutes, with the same column
+figures. Split by testbench for the run of commit 35eff63, from the run folders' file times (`run-times`, clock minutes of each run
 while two shared the cores):
 
 | Configuration and testbench | Runs | Minutes | Per run |
